@@ -1,0 +1,97 @@
+Design review
+=============
+
+The plan was reviewed before any design work. The findings below are the
+review's, in short form, with the fix that the design carries and the test or
+run that covers it. A run that belongs to a part not built yet names that part,
+and its item stays on ``signoff/pending`` until the part exists.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - An rppd switched feedback string dumps the charge on its substrate
+       capacitance into the virtual ground at every closure, so its effective
+       value saturates near 70 MOhm and the lower corner lands near 600 Hz.
+     - serious
+     - R_F in rhigh with the transmission gate in the middle of the string.
+       The solver models the dumped charge, fitted from a bench of the string
+       alone, and the lower corner is placed near 200 Hz.
+     - The swres bench at every corner, the f_low and gain rows, a corner
+       formula test with the charge term and the noise bench's R_eff against
+       swres. All come with the feedback network and the PGA benches.
+   * - R2
+     - Parked capacitor units stay on circuit nodes: parked C_I units pull the
+       -12 dB upper corner to about 2.4 kHz, and parked C_F units load the
+       output.
+     - serious
+     - R_I fixed with the whole C_I bank always on its node. Each C_F unit has
+       its own switched resistor and is disconnected at both plates when
+       unselected.
+     - The five gain rows at every corner, with f_high and f_low printed at
+       every code. These come with the feedback network and the PGA benches.
+   * - R3
+     - The phase-margin row covered only the -12 dB code.
+     - serious
+     - The row phase_margin_codes holds the lowest margin over all codes and
+       both switch states.
+     - The loop bench with the PGA benches. The OTA's own stretch row
+       ota_phase_margin measures the -12 dB network now.
+   * - R4
+     - Gains read at 1 kHz sit close to the band edges and lose up to 0.44 dB.
+     - moderate
+     - Gains are read at the centre of the pass band from a multi-tone run, and
+       the solver's gain model carries the band-edge loss.
+     - The gain rows and a unit test of the post script on a synthetic
+       two-pole response, with the PGA benches.
+   * - R5
+     - The start-up row passed a PGA resting with both outputs at 0 V, and the
+       virtual grounds recover with a 3.2 ms time constant that the outputs do
+       not show.
+     - serious
+     - The start-up figure also holds the virtual grounds to 20 mV of vcm. phi
+       is held closed for 0.5 ms after reset, and the OTA and CMFB must leave
+       the all-zero state on their own.
+     - The startup row at every corner and at ss -40 C, and the planted fault
+       no_powerup_hold, with the PGA benches.
+   * - R6
+     - The squarer's quiescent current follows the PGA's common-mode error
+       and flows into the integrator.
+     - serious
+     - The PGA brings out its sensed common mode (cms), the squarer's replica
+       sits on it, and twice the replica current is subtracted before the
+       integrator.
+     - The squarer's rows quiescent and zero_input_current, with the squarer.
+   * - R7
+     - The register file's read-while-write could not return the old word,
+       the first read was undefined and the decision word had no writer.
+     - serious
+     - One clock with two phases for both ports, reads in the first and writes
+       in the second, and a reserved write cycle for the decision word.
+     - The pattern rows, with the register file.
+   * - R8
+     - The comparator's input range stopped at 0.8 V, below the integrator's
+       ceiling.
+     - moderate
+     - The decisions row covers 0.3 V, 0.8 V and vdd - 0.15 V.
+     - The comparator's decisions row, with the comparator.
+   * - R9
+     - The device tables missed the input pair's operating points, a lookup by
+       gm/ID turns small errors into large widths, and the lv devices do not
+       scale with finger width.
+     - moderate
+     - VGS from -0.4 V and VSB to 0.8 V in the tables, weak-inversion lookups
+       by current density, one finger width in every matched or mirrored
+       group, and lookups that raise outside the table.
+     - One finger width a group holds now in blocks/pga/design.toml. The
+       table tests and the branch-current comparison come with the sizing
+       solver.
