@@ -95,3 +95,80 @@ First review
      - One finger width a group holds now in blocks/pga/design.toml. The
        table tests and the branch-current comparison come with the sizing
        solver.
+
+Second review
+-------------
+
+A second reading of the plan and the specification raised six cases. Each was
+checked with the shortest run that could show it, on the OTA where the OTA is
+involved. Figures marked *schematic* come from ``signoff sim signoff/pga.toml
+BENCH --schematic`` on the OTA netlist of this release; the same benches run
+after extraction in every ``signoff run``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 25
+
+   * - case
+     - failing case
+     - finding and rule
+     - status
+   * - 1
+     - The squarer's replica draws 20 nA from cms, which is a sense node
+       behind pseudo-resistors.
+     - Holds. The pseudo-resistors are near 10 GOhm, so 1 pA drawn from cms
+       moves the output common mode by up to 3.5 mV (ota_cms_load, fast,
+       schematic) and 20 nA drives both outputs to the supply. The squarer
+       must feed its replica from a buffer whose gate alone loads cms, and its
+       benches must drive cms through the PGA's own sensing network.
+     - Not built yet. Listed under the squarer's quiescent and
+       zero_input_current rows. The stretch row ota_cms_load holds the OTA's
+       sensitivity.
+   * - 2
+     - Leakage of 1 pA on C_NL settles the noise-level tracker 320 mV off at
+       the smallest beta, and a few transistor-level frames cannot show it.
+     - Holds by the arithmetic of the case. C_NL's total leakage must be
+       budgeted from the smallest beta (about 16 fA for 5 mV), its off switches
+       guarded by a buffered copy of its voltage, and the droop per frame
+       measured at ff and 85 C.
+     - Not built yet. Listed as tile:spec:nl_droop.
+   * - 3
+     - A gain code written after the power-up hold joins parked C_I units to
+       the virtual grounds, which fall to about 0.24 V and take about 10 ms to
+       recover through the clocked resistor.
+     - Holds. With ideal switches around the OTA, the step from code 4 to
+       code 0 settles 10.9 to 11.2 ms after the step without a hold and 0.21 ms
+       with phi held for 0.5 ms (ota_gain_step, schematic). The sequencer must
+       hold phi closed for 0.5 ms after every gain-code change as well as after
+       reset, and the PGA's startup bench must include that step.
+     - Not built yet (switch network and sequencer). Listed under the startup
+       row. The stretch row ota_gain_step holds the OTA with the hold
+       modelled.
+   * - 4
+     - The tile of the plan leaves out the PGA, so cms, phi, the gain code and
+       clock coupling into the virtual grounds would never be tested together.
+     - Holds. The tile must hold the PGA, wired to the squarer, the sequencer
+       and the gain register, with the test frames applied at the PGA's inputs
+       and its gain and pass band in the decision-rule model.
+     - Not built yet. Listed as tile:spec:decisions.
+   * - 5
+     - The common-mode step is checked at one code, while the parked C_I units
+       load the output with up to about 5 pF at -6 dB.
+     - Holds. In a scratch run of the first sizing, which was not kept, the
+       -6 dB code overshot most and the 12 dB code least. The CMFB pair was
+       made narrow and long,
+       which lowers the common-mode loop gain below the pole of the load gates,
+       and the OTA is compensated for the -6 dB load. The worst code is now
+       -6 dB at 12.0 % (ota_cmstep, fast, schematic).
+     - Fixed for the OTA by the binding row ota_cm_overshoot at all five
+       codes. The PGA's own cmstep bench must step all five codes and is
+       listed under the cm_overshoot row.
+   * - 6
+     - The hot, fast crossing runs the operating point with the switch closed,
+       where the off select switches' leakage returns through a few megaohms
+       and hides a drop of tens of millivolts at the virtual grounds.
+     - Holds in principle, and needs the select switches, which are not drawn
+       yet. At ff and 85 C the clocked startup bench must also run at 12 dB,
+       holding the virtual grounds to 20 mV, and the select switches must be
+       sized for that leakage.
+     - Not built yet. Listed under study:pga:crossings.

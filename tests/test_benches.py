@@ -125,3 +125,59 @@ def test_cmstep_without_a_step_fails(tmp_path):
     stuck = SECOND_ORDER.replace("f vss 1", "f vss 0")
     with pytest.raises(SpiceError):
         run(bench("ota_cmstep", stuck, damping=0.5), tmp_path / "stuck")
+
+
+def control(name: str) -> str:
+    text = (ROOT / "benches" / "pga" / f"{name}.sp").read_text()
+    return text[text.index(".control"):]
+
+
+def waveform(level_before: float, level_after: float, change_ms: float) -> str:
+    return f"pwl(0 {level_before} {change_ms}m {level_before} {change_ms + 0.001}m {level_after})"
+
+
+def settle_deck(nodes: dict) -> str:
+    """Both duts at vcm, with the given sources in place of some of their nodes."""
+    lines = ["gain step settle metric", "vcm vcm 0 0.6"]
+    for dut in (0, 1):
+        for node in ("op", "on", "sp", "sn"):
+            name = f"{node}{dut}"
+            lines.append(f"v{name} {name} 0 {nodes.get(name, '0.6')}")
+    return "\n".join(lines) + "\n" + control("ota_gain_step")
+
+
+def settle(tmp_path, nodes: dict) -> dict:
+    return run(settle_deck(nodes), tmp_path / "settle", figures=["settle_ms", "settle_unheld_ms"])
+
+
+def test_settle_on_virtual_ground_error(tmp_path):
+    # 30 mV of common mode on both virtual grounds until 4 ms, then 10 mV
+    ground = waveform(0.63, 0.61, 4.0)
+    figures = settle(tmp_path, {"sp0": ground, "sn0": ground})
+    assert figures["settle_ms"] == pytest.approx(1.0, abs=0.01)
+    assert figures["settle_unheld_ms"] == 0
+
+
+def test_settle_just_inside_and_just_past_the_limit(tmp_path):
+    inside = settle(tmp_path, {"op0": "0.619", "on0": "0.581"})
+    assert inside["settle_ms"] == pytest.approx(15.0, abs=0.01)
+    assert settle(tmp_path, {"op1": "0.619"})["settle_unheld_ms"] == 0
+    assert settle(tmp_path, {"op1": "0.621"})["settle_unheld_ms"] == pytest.approx(15.0, abs=0.01)
+
+
+@pytest.mark.parametrize("output_ms, ground_ms", [(5.0, 4.0), (4.0, 5.0)])
+def test_settle_takes_the_latest_of_the_conditions(tmp_path, output_ms, ground_ms):
+    ground = waveform(0.65, 0.6, ground_ms)
+    figures = settle(tmp_path, {"on1": waveform(0.55, 0.6, output_ms), "sp1": ground, "sn1": ground})
+    assert figures["settle_unheld_ms"] == pytest.approx(2.0, abs=0.01)
+
+
+def test_settle_before_the_step_is_ignored(tmp_path):
+    figures = settle(tmp_path, {"op0": waveform(0.8, 0.6, 2.0)})
+    assert figures["settle_ms"] == 0
+
+
+def test_settle_without_a_node_fails(tmp_path):
+    deck = settle_deck({}).replace("vsn1 sn1 0 0.6\n", "")
+    with pytest.raises(SpiceError):
+        run(deck, tmp_path / "missing")
