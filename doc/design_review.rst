@@ -101,9 +101,9 @@ Second review
 
 A second reading of the plan and the specification raised six cases. Each was
 checked with the shortest run that could show it, on the OTA where the OTA is
-involved. Figures marked *schematic* come from ``signoff sim signoff/pga.toml
-BENCH --schematic`` on the OTA netlist of this release; the same benches run
-after extraction in every ``signoff run``.
+involved. Figures after extraction come from ``signoff run
+signoff/pga.toml`` of this release, whose OTA benches print them at every
+corner.
 
 .. list-table::
    :header-rows: 1
@@ -116,9 +116,10 @@ after extraction in every ``signoff run``.
    * - 1
      - The squarer's replica draws 20 nA from cms, which is a sense node
        behind pseudo-resistors.
-     - Holds. The pseudo-resistors are near 10 GOhm, so 1 pA drawn from cms
-       moves the output common mode by up to 3.5 mV (ota_cms_load, fast,
-       schematic) and 20 nA drives both outputs to the supply. The squarer
+     - Holds. The pseudo-resistors are of gigaohms, so 1 pA drawn from cms
+       moves the output common mode by up to 0.86 mV (ota_cms_load, fast,
+       after extraction). 20 nA across gigaohms would drive both outputs to a
+       supply rail. The squarer
        must feed its replica from a buffer whose gate alone loads cms, and its
        benches must drive cms through the PGA's own sensing network.
      - Not built yet. Listed under the squarer's quiescent and
@@ -137,8 +138,9 @@ after extraction in every ``signoff run``.
        the virtual grounds, which fall to about 0.24 V and take about 10 ms to
        recover through the clocked resistor.
      - Holds. With ideal switches around the OTA, the step from code 4 to
-       code 0 settles 10.9 to 11.2 ms after the step without a hold and 0.21 ms
-       with phi held for 0.5 ms (ota_gain_step, schematic). The sequencer must
+       code 0 settles 11.6 to 11.7 ms after the step without a hold and 0.22 ms
+       with phi held for 0.5 ms (ota_gain_step, after extraction). The
+       sequencer must
        hold phi closed for 0.5 ms after every gain-code change as well as after
        reset, and the PGA's startup bench must include that step.
      - Not built yet (switch network and sequencer). Listed under the startup
@@ -156,10 +158,11 @@ after extraction in every ``signoff run``.
        load the output with up to about 5 pF at -6 dB.
      - Holds. In a scratch run of the first sizing, which was not kept, the
        -6 dB code overshot most and the 12 dB code least. The CMFB pair was
-       made narrow and long,
-       which lowers the common-mode loop gain below the pole of the load gates,
-       and the OTA is compensated for the -6 dB load. The worst code is now
-       -6 dB at 12.0 % (ota_cmstep, fast, schematic).
+       resized and the CMFB diode given more current, which moves the pole on
+       the load gates above the common-mode crossover, the sense capacitors
+       were enlarged, and the OTA is compensated for the -6 dB load. The worst
+       code is now -6 dB at 10.6 % (ota_cm_overshoot, fast, after
+       extraction).
      - Fixed for the OTA by the binding row ota_cm_overshoot at all five
        codes. The PGA's own cmstep bench must step all five codes and is
        listed under the cm_overshoot row.

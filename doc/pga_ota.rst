@@ -37,7 +37,7 @@ Ports
      - common-mode target, gate input only
    * - cms
      - output
-     - sensed output common mode, behind pseudo-resistors near 10 GOhm, so it
+     - sensed output common mode, behind pseudo-resistors of gigaohms, so it
        may be loaded by gates only
    * - ibias
      - input
@@ -46,23 +46,23 @@ Ports
 Hand calculation
 ----------------
 
-The currents follow the PGA's budget. Every NMOS current source is a whole
-number of 0.5/16 um fingers of 10 nA each: the tail has 12 (120 nA), each
-output sink 6 (60 nA, which with the squarer's 20 nA load makes 80 nA in each
-second-stage device) and the CMFB tail 4 (40 nA). With the reference and both
-loads this is 330 nA.
+Every NMOS current source is a whole number of 0.5/16 um fingers of 10 nA
+each. The tail has 12 (120 nA), each output sink 6 (60 nA, which with the
+squarer's 20 nA load makes 80 nA in each second-stage device) and the CMFB tail
+6 (60 nA). With the reference and both loads this is 350 nA.
 
 Each input device carries 60 nA in 64/4 um, below 1 nA per square, which is
 deep weak inversion. There gm/ID is close to 1/(n U_T), about 31 /V at 27 C,
 so gm1 is near 1.9 uS. The 256 um2 of gate a device keep the pair's flicker
 noise within the PGA's noise budget.
 
-The loads are 0.5/16 um PMOS fingers at 20 nA each, where gm/ID is about 14.
-The loads have 3 fingers and the CMFB diode 1, so the CMFB mirror has a ratio
-of 3. The second-stage device carries 80 nA in 12/4 um, about 27 nA per
-square, where gm/ID is near 25 and gm2 near 2 uS. Its source-gate voltage of
-about 0.3 V sets the first-stage outputs and leaves the loads about 0.3 V of
-source-drain voltage against a saturation voltage near 0.14 V.
+The loads and the CMFB diodes are 0.5/16 um PMOS fingers at 30 nA each, where
+gm/ID is about 12. Each load has 2 fingers and each diode 1, which carries half
+the CMFB tail, so the CMFB mirror has a ratio of 2. The second-stage device
+carries 80 nA in 12/4 um, about 27 nA per square, where gm/ID is near 25 and
+gm2 near 2 uS. Its source-gate voltage of about 0.3 V sets the first-stage
+outputs and leaves the loads about 0.3 V of source-drain voltage against a
+saturation voltage near 0.17 V.
 
 The loop crosses unity near beta gm1 / (2 pi C_c). Above the PGA's upper
 corner beta is close to 1, so C_c = 2 pF gives about 150 kHz. At 12 dB the
@@ -76,13 +76,18 @@ places a left-half-plane zero against it. R_z = 1 MOhm puts the zero at
 1 / (2 pi C_c (R_z - 1/gm2)), about 160 kHz. R_z is 8 rhigh segments of
 0.5/42 um in series, 8 x 1360 x 42 / 0.46 = 0.99 MOhm.
 
-The CMFB pair is one 1/8 um finger a side. The long channel lowers the pair's
-transconductance, which keeps the common-mode loop's crossover below the pole
-that the load gates put on the CMFB diode. The sense capacitors of 0.2 pF are
-large against the 8 um2 gate on cms, so cms follows the output common mode at
-every frequency that the loop uses. The pseudo-resistors only set the DC level, and
-their shortest channel keeps them low enough at ff and -40 C that the CMFB
-pair's gate leakage lifts the outputs by a few millivolts only.
+The common-mode loop runs through the CMFB pair, the diode and the load gates.
+Its second pole sits on the diode's gate, gm7 over the gate capacitance of the
+diode and both loads. The diode's 30 nA and the mirror ratio of 2 keep that
+pole well above the loop's crossover. The CMFB pair is 4 fingers of 4/1 um a
+side, wide enough that its gate sits about 0.15 V above its source, where its
+gate current is small against what the pseudo-resistors conduct at a few
+millivolts. The sense capacitors of
+0.4 pF are large against the pair's gate and the wiring on cms, which would
+otherwise divide a common-mode step and show as overshoot. The pseudo-resistors
+only set the DC level. Four fingers of 2/0.13 um a device keep a pair near
+2 GOhm at ff and -40 C, so the CMFB pair's gate current lifts the outputs by a
+millivolt or less.
 
 Sizes
 -----
@@ -97,7 +102,7 @@ Sizes
    * - reference, tail, sinks, CMFB tail
      - nmos
      - 0.5/16
-     - 1, 12, 6 + 6, 4
+     - 1, 12, 6 + 6, 6
    * - input pair
      - nmos
      - 4/4
@@ -105,28 +110,110 @@ Sizes
    * - loads, CMFB diodes
      - pmos
      - 0.5/16
-     - 3 + 3, 1 + 1
+     - 2 + 2, 1 + 1
    * - second stage
      - pmos
      - 4/4
      - 3 a side
    * - CMFB pair
      - nmos
-     - 1/8
-     - 1 a side
+     - 4/1
+     - 4 a side
    * - pseudo-resistors
      - pmos
      - 2/0.13
-     - 4
+     - 4 a device, 4 devices
    * - Miller capacitors
      - cap_cmim
      - 36.5 x 36.5
      - 2
    * - sense capacitors
      - cap_cmim
-     - 11.5 x 11.5
+     - 16.5 x 16.5
      - 2
    * - nulling resistors
      - rhigh
      - 0.5/42
      - 8 in series a side
+
+Layout
+------
+
+The cell is 230.1 um wide and 82.6 um high (19015 um2). The two halves are
+mirror images about the vertical axis. The input pair is a common-centroid
+array, ABBA over two rows with a dummy finger at each end of every row, inside
+a closed ptap ring tied to vss. The loads, diodes and second stage share one
+n-well inside a closed ntap ring tied to vdd. Each pseudo-resistor n-well is
+tied to the device's own source node (outp, outn or cms). The nulling strings
+lie beside the input stage and the Miller capacitors outside them.
+
+Figures
+-------
+
+The OTA's own rows, after extraction at the three corners of the PGA's
+specification, from ``signoff run signoff/pga.toml`` of this release. Where a
+bench prints a figure for every gain code, the worst code is given. Only
+ota_cm_overshoot is a binding row; the others are stretch rows of the project.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - slow
+     - fast
+   * - ota_supply_current (nA)
+     - at most 400
+     - 385.5
+     - 386.1
+     - 384.4
+   * - ota_dc_gain (dB)
+     - at least 60
+     - 73.6
+     - 68.9
+     - 79.2
+   * - ota_ugf (kHz), -12 dB network
+     - at least 50
+     - 115.3
+     - 85.5
+     - 168.5
+   * - ota_phase_margin (deg), -12 dB network
+     - at least 60
+     - 79.2
+     - 80.0
+     - 77.2
+   * - ota_phase_margin_codes (deg), every code
+     - at least 60
+     - 77.3
+     - 78.4
+     - 75.4
+   * - ota_cm_overshoot (%), every code
+     - at most 20
+     - 7.3
+     - 6.5
+     - 10.6
+   * - ota_gain_step (ms), with the hold
+     - at most 5
+     - 0.22
+     - 0.22
+     - 0.22
+   * - ota_cms_load (mV), 1 pA from cms
+     - within 20
+     - 0.30
+     - 0.22
+     - 0.86
+
+The extraction gave 682.6 fF of wiring capacitance.
+
+Cold, slow silicon
+------------------
+
+The pseudo-resistors conduct by subthreshold and junction currents at zero
+bias, which fall by more than two decades from ff to ss at -40 C. At ss and
+-40 C, a crossing of the specification's ranges that is not a locked corner,
+a pair reaches about a teraohm. ``signoff sim signoff/pga.toml BENCH --corner
+slow --at temp=-40`` then finds no converged operating point for the OTA
+benches, and their transient runs show the output common mode 25 to 50 mV above
+vcm and still moving. The crossing stays open on ``signoff/pending`` until the
+sensing is mended.

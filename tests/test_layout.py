@@ -1,0 +1,70 @@
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from bladesizer.kit import KitError
+from bladesizer.layout import draw, pga_ota
+
+ROOT = Path(__file__).resolve().parents[1]
+DESIGN = ROOT / "blocks" / "pga" / "design.toml"
+
+
+def _ports() -> list[str]:
+    for line in (ROOT / "blocks" / "pga" / "pga_ota.spice").read_text().splitlines():
+        if line.startswith(".subckt pga_ota"):
+            return line.split()[2:]
+    raise AssertionError("no .subckt line for pga_ota")
+
+
+def _copy(root: Path, text: str) -> Path:
+    folder = root / "blocks" / "pga"
+    folder.mkdir(parents=True)
+    (folder / "design.toml").write_text(text)
+    return root
+
+
+@pytest.fixture(scope="module")
+def gds(tmp_path_factory):
+    return draw("pga_ota", _copy(tmp_path_factory.mktemp("root"), DESIGN.read_text()))
+
+
+def test_top_cell_labels_every_port(gds):
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    assert top.name == "pga_ota"
+    texts = set()
+    for index in layout.layer_indexes():
+        if layout.get_info(index).datatype == 25:
+            texts |= {shape.text_string for shape in top.shapes(index).each() if shape.is_text()}
+    assert set(_ports()) <= texts
+
+
+def test_input_pair_centroids_coincide():
+    drawing = pga_ota.build(ROOT)
+    centres = {}
+    for slot, unit in drawing.grids["pair"].units:
+        centres.setdefault(slot.name, []).append(unit.pin("activ").center())
+    first, second = centres["xm1"], centres["xm2"]
+    assert len(first) == len(second) > 1
+    assert sum(point.x for point in first) == sum(point.x for point in second)
+    assert sum(point.y for point in first) == sum(point.y for point in second)
+
+
+def test_missing_layout_table(tmp_path):
+    lines = DESIGN.read_text().splitlines()
+    kept, skipping = [], False
+    for line in lines:
+        if line.startswith("["):
+            skipping = line.startswith("[pga_ota.layout")
+        if not skipping:
+            kept.append(line)
+    root = _copy(tmp_path, "\n".join(kept) + "\n")
+    with pytest.raises(KitError, match="layout"):
+        draw("pga_ota", root)
+
+
+def test_unknown_cell(tmp_path):
+    with pytest.raises(KitError):
+        draw("pga_filter", tmp_path)
