@@ -10,8 +10,8 @@ NMOS pair compares the sensed level (cms) with vcm and steers the gates of the
 first-stage loads through a diode-connected PMOS. Every current is mirrored
 from the 10 nA reference that flows into ibias.
 
-The cell is sized by hand in ``blocks/pga/design.toml`` until the sizing solver
-exists. ``bladesizer netlist pga_ota`` renders ``blocks/pga/pga_ota.spice`` and
+The sizes in ``blocks/pga/design.toml`` come from the first-order calculation
+below until the sizing solver exists. ``bladesizer netlist pga_ota`` renders ``blocks/pga/pga_ota.spice`` and
 ``bladesizer draw pga_ota`` draws ``build/gds/pga_ota.gds``.
 
 Ports
@@ -43,8 +43,8 @@ Ports
      - input
      - 10 nA reference current flowing into the pin
 
-Hand calculation
-----------------
+First-order sizing
+------------------
 
 Every NMOS current source is a whole number of 0.5/16 um fingers of 10 nA
 each. The tail has 12 (120 nA), each output sink 6 (60 nA, which with the
