@@ -68,3 +68,18 @@ def test_missing_layout_table(tmp_path):
 def test_unknown_cell(tmp_path):
     with pytest.raises(KitError):
         draw("pga_filter", tmp_path)
+
+
+def test_transistors_follow_the_netlist():
+    devices = pga_ota.transistors(ROOT)
+    assert devices["xm1"] == ("inn", "n1p", "tail", 16)
+    assert devices["xm7"][:2] == ("cmfb", "cmfb")
+    assert set(devices) == set(pga_ota.GROUPS)
+
+
+def test_transistor_unknown_to_the_layout(monkeypatch):
+    groups = dict(pga_ota.GROUPS)
+    del groups["xm9"]
+    monkeypatch.setattr(pga_ota, "GROUPS", groups)
+    with pytest.raises(KitError, match="xm9"):
+        pga_ota.transistors(ROOT)

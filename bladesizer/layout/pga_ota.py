@@ -1,9 +1,10 @@
+import re
 from dataclasses import dataclass
 
 import klayout.db as db
 
 from ..kit import KitError
-from ..netlist import design
+from ..netlist import design, render
 from .devices import draw, label, mim, mos, pad_size, rhigh_string, wire
 from .place import Placed, Slot, grid, place_at
 from .route import Lanes, stack, trunk
@@ -11,27 +12,14 @@ from .tech import nm, new_layout, rule
 
 CELL = "pga_ota"
 
-# group, fingers key, gate, drain, source
-DEVICES = {
-    "xmref": ("sink", "ref", "ibias", "ibias", "vss"),
-    "xmtail": ("sink", "tail", "ibias", "tail", "vss"),
-    "xmsinkp": ("sink", "sink", "ibias", "outp", "vss"),
-    "xmsinkn": ("sink", "sink", "ibias", "outn", "vss"),
-    "xmctail": ("sink", "cmfb_tail", "ibias", "ctail", "vss"),
-    "xm1": ("pair", None, "inn", "n1p", "tail"),
-    "xm2": ("pair", None, "inp", "n1n", "tail"),
-    "xm3": ("load", "load", "cmfb", "n1p", "vdd"),
-    "xm4": ("load", "load", "cmfb", "n1n", "vdd"),
-    "xm7": ("load", "diode", "cmfb", "cmfb", "vdd"),
-    "xm8": ("load", "diode", "cmo", "cmo", "vdd"),
-    "xm9": ("second", None, "n1n", "outp", "vdd"),
-    "xm10": ("second", None, "n1p", "outn", "vdd"),
-    "xm5": ("cmfb_pair", None, "cms", "cmfb", "ctail"),
-    "xm6": ("cmfb_pair", None, "vcm", "cmo", "ctail"),
-    "xmpr1": ("pseudo", None, "midp", "midp", "outp"),
-    "xmpr2": ("pseudo", None, "midp", "midp", "cms"),
-    "xmpr3": ("pseudo", None, "midn", "midn", "outn"),
-    "xmpr4": ("pseudo", None, "midn", "midn", "cms"),
+# the block each transistor is drawn in; its nets and fingers come from the netlist
+GROUPS = {
+    "xmref": "sink", "xmtail": "sink", "xmsinkp": "sink", "xmsinkn": "sink", "xmctail": "sink",
+    "xm1": "pair", "xm2": "pair",
+    "xm3": "load", "xm4": "load", "xm7": "load", "xm8": "load",
+    "xm9": "second", "xm10": "second",
+    "xm5": "cmfb_pair", "xm6": "cmfb_pair",
+    "xmpr1": "pseudo", "xmpr2": "pseudo", "xmpr3": "pseudo", "xmpr4": "pseudo",
 }
 
 # pseudo-resistor wells from left to right, each tied to its own net
@@ -67,20 +55,31 @@ def _table(values: dict, *keys: str):
     return table
 
 
-def _fingers(groups: dict, device: str) -> int:
-    group_name, key, *_ = DEVICES[device]
-    group = _table(groups, group_name)
-    fingers = group["fingers"]
-    if isinstance(fingers, dict):
-        return fingers[key]
-    return fingers * group.get("units", 1)
+def transistors(root) -> dict:
+    """Gate, drain, source and fingers of every transistor of the netlist, units merged."""
+    devices = {}
+    for line in render(CELL, root).splitlines():
+        words = line.split()
+        if len(words) < 6 or not words[5].startswith("sg13_lv_"):
+            continue
+        name = re.sub(r"_\d+$", "", words[0])
+        drain, gate, source = words[1:4]
+        fingers = int(re.search(r"\bng=(\d+)", line).group(1))
+        gate_, drain_, source_, count = devices.get(name, (gate, drain, source, 0))
+        if (gate_, drain_, source_) != (gate, drain, source):
+            raise KitError(f"{CELL}: the units of {name} differ in their nets")
+        devices[name] = (gate, drain, source, count + fingers)
+    if set(devices) != set(GROUPS):
+        raise KitError(f"{CELL}: the layout knows {sorted(set(GROUPS) - set(devices))} beyond the netlist"
+                       f" and lacks {sorted(set(devices) - set(GROUPS))}")
+    return devices
 
 
 class Units:
     """Drawn transistors, one cell for every distinct size."""
 
-    def __init__(self, layout: db.Layout, groups: dict, style: dict):
-        self.layout, self.groups, self.style = layout, groups, style
+    def __init__(self, layout: db.Layout, groups: dict, devices: dict, style: dict):
+        self.layout, self.groups, self.devices, self.style = layout, groups, devices, style
         self.cells = {}
 
     def get(self, group_name: str, fingers: int, diode: bool):
@@ -96,12 +95,12 @@ class Units:
         for row in plan:
             for name in row:
                 if name and name != "dummy":
-                    if name not in DEVICES:
+                    if name not in GROUPS:
                         raise KitError(f"design.toml: unknown device {name!r} in a slot plan")
                     counts[name] = counts.get(name, 0) + 1
         shares = {}
         for name, count in counts.items():
-            total = _fingers(self.groups, name)
+            total = self.devices[name][3]
             if total % count:
                 raise KitError(f"design.toml: {count} slots cannot share the {total} fingers of {name}")
             shares[name] = total // count
@@ -115,8 +114,8 @@ class Units:
                     part = self.get(dummy_group, self.style["dummy_fingers"], True)
                     slots.append(Slot("dummy", part, "vss", "vss", "vss"))
                 else:
-                    group, _, gate, drain, source = DEVICES[name]
-                    slots.append(Slot(name, self.get(group, shares[name], gate == drain), gate, drain, source))
+                    gate, drain, source, _ = self.devices[name]
+                    slots.append(Slot(name, self.get(GROUPS[name], shares[name], gate == drain), gate, drain, source))
             rows.append(slots)
         return rows
 
@@ -150,7 +149,7 @@ def build(root) -> Drawing:
     layout = new_layout()
     top = layout.create_cell(CELL)
 
-    grids, parts = _devices(layout, values, style)
+    grids, parts = _devices(layout, values, transistors(root), style)
     placed = _place(top, grids, parts, style)
     _tie_rings(top, placed, style)
     _wire(top, placed, style)
@@ -158,10 +157,10 @@ def build(root) -> Drawing:
     return Drawing(layout, top, grids, placed)
 
 
-def _devices(layout: db.Layout, values: dict, style: dict) -> tuple[dict, dict]:
+def _devices(layout: db.Layout, values: dict, devices: dict, style: dict) -> tuple[dict, dict]:
     groups = _table(values, "groups")
     plans = _table(values, "layout", "rows")
-    units = Units(layout, groups, style)
+    units = Units(layout, groups, devices, style)
     grids = {
         "sink": grid(layout, "sink", units.slots(_table(plans, "sink")), "ptap", "vss", BUSES["sink"], style),
         "cmfb": grid(layout, "cmfb_pair", units.slots(_table(plans, "cmfb_pair"), "cmfb_pair"), "ptap", "vss", BUSES["cmfb_pair"], style, tap_columns=False),
@@ -169,7 +168,7 @@ def _devices(layout: db.Layout, values: dict, style: dict) -> tuple[dict, dict]:
         "load": grid(layout, "load", units.slots(_table(plans, "load")), "ntap", "vdd", BUSES["load"], style),
     }
     for net, names, buses in WELLS:
-        row = [Slot(name, units.get("pseudo", _fingers(groups, name), True), *DEVICES[name][2:]) for name in names]
+        row = [Slot(name, units.get("pseudo", devices[name][3], True), *devices[name][:3]) for name in names]
         grids[f"well_{net}"] = grid(layout, f"well_{net}", [row], "ntap", net, buses, style, tap_columns=False)
 
     reach = nm(style["landing_reach_um"])
