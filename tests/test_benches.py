@@ -32,6 +32,11 @@ rcms cms vcm 1k
 .ends
 """
 
+# the same with its outputs swapped, which closes the bench's loop as positive feedback
+REVERSED = TWO_POLE.replace("eoutp outp vcm c vss 0.5", "eoutp outp vcm c vss -0.5").replace(
+    "eoutn outn vcm c vss -0.5", "eoutn outn vcm c vss 0.5"
+)
+
 # outputs that follow vcm through a second-order low-pass
 SECOND_ORDER = """
 .subckt pga_ota vdd vss inp inn outp outn vcm cms ibias
@@ -99,9 +104,181 @@ def test_ota_bench_margin_falls_with_second_pole(tmp_path):
     assert low["pm_deg"] < high["pm_deg"] - 10
 
 
-def test_ota_bench_without_crossover_fails(tmp_path):
+@pytest.mark.parametrize("pole2", [118e3, 130.5e3])
+def test_ota_bench_either_side_of_60_degrees(tmp_path, pole2):
+    model = dict(gain=1e4, pole1=10, pole2=pole2)
+    expected = margin(**model, c_i=4e-12, c_f=16e-12)[1]
+    assert abs(expected - 60) == pytest.approx(1, abs=0.1)
+
+    figures = run(bench("ota", TWO_POLE, **model), tmp_path / "ota")
+    assert figures["pm_deg"] == pytest.approx(expected, abs=0.3)
+    assert (figures["pm_deg"] > 60) == (expected > 60)
+
+
+def test_ota_bench_with_reversed_sense_reads_unstable(tmp_path):
+    assert REVERSED != TWO_POLE
+    folder = tmp_path / "reversed"
+    figures = run(bench("ota", REVERSED, gain=1e4, pole1=10, pole2=150e3), folder)
+    assert figures["pm_deg"] == -180
+    assert printed(folder, "pm_codes_deg") == [-180] * 5
+
+
+def test_ota_bench_without_crossover_reads_unstable(tmp_path):
+    folder = tmp_path / "flat"
+    figures = run(bench("ota", TWO_POLE, gain=0.5, pole1=10, pole2=150e3), folder, figures=["ugf_khz", "pm_deg"])
+    assert figures["ugf_khz"] == 0
+    assert figures["pm_deg"] == -180
+    assert printed(folder, "pm_codes_deg") == [-180] * 5
+
+
+# the bench's sweep, finer
+SWEEP = np.logspace(-1, 8, 900001)
+
+
+def rational(gain, poles=(), zeros=()):
+    """Numerator and denominator in s / 2 pi from real corners and (frequency, q) pairs in hertz."""
+
+    def factor(corner):
+        if isinstance(corner, tuple):
+            frequency, q = corner
+            return np.poly1d([1 / frequency**2, 1 / (q * frequency), 1])
+        return np.poly1d([1 / corner, 1])
+
+    numerator, denominator = np.poly1d([gain]), np.poly1d([1.0])
+    for corner in zeros:
+        numerator = numerator * factor(corner)
+    for corner in poles:
+        denominator = denominator * factor(corner)
+    return numerator, denominator
+
+
+def crossings(numerator, denominator):
+    """Frequencies and margins of the falling unity crossings, and the phase at 0.1 Hz."""
+    loop = numerator(1j * SWEEP) / denominator(1j * SWEEP)
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    phase -= 360 * np.ceil((phase[0] - 180) / 360)
+    falling = (np.abs(loop[:-1]) >= 1) & (np.abs(loop[1:]) < 1)
+    return SWEEP[:-1][falling], 180 + phase[:-1][falling], phase[0]
+
+
+def listed(polynomial) -> str:
+    return " ".join(f"{value:.17g}" for value in polynomial.coeffs)
+
+
+def loop_deck(loops) -> str:
+    """The ota bench's control block on five loop gains, one a code, from s_xfer blocks.
+
+    Each block drives its sp node with minus the loop gain times gp, and the
+    bench negates the sense difference back.
+    """
+    lines = [
+        "loop gain margins",
+        "vddo vddo 0 1.2",
+        "rddo vddo 0 4meg",
+        "vcm vcm 0 0.6",
+        "vooutp ooutp 0 0.6 ac 0.5",
+        "vooutn ooutn 0 0.6 ac -0.5",
+    ]
+    for code, (numerator, denominator) in enumerate(loops):
+        lines += [
+            f"vgp{code} gp{code} 0 dc 0 ac 1",
+            f"vgn{code} gn{code} 0 0",
+            f"vsn{code} sn{code} 0 0",
+            f"aloop{code} gp{code} sp{code} loop{code}",
+            f".model loop{code} s_xfer(gain=-1 num_coeff=[{listed(numerator)}] den_coeff=[{listed(denominator)}]"
+            f" denormalized_freq={2 * math.pi:.17g})",
+        ]
+    return "\n".join(lines) + "\n" + control("ota")
+
+
+def loop_margins(tmp_path, loops) -> tuple[dict, list[float]]:
+    folder = tmp_path / "loops"
+    figures = run(loop_deck(loops), folder, figures=["ugf_khz", "pm_deg"])
+    return figures, printed(folder, "pm_codes_deg")
+
+
+# loops that fall through unity, rise again over their zeros and fall once more
+SECOND_LOWER = rational(1e4, [10] + [2e6] * 4, [200e3] * 2)
+FIRST_LOWER = rational(1e4, [10, 50e3] + [5e6] * 4, [200e3] * 3)
+PLAIN = rational(1e4, [10, 150e3])
+
+
+def test_margin_is_the_lowest_over_falling_crossings(tmp_path):
+    loops = [FIRST_LOWER, SECOND_LOWER, PLAIN, FIRST_LOWER, SECOND_LOWER]
+    frequencies, margins, _ = crossings(*SECOND_LOWER)
+    assert len(frequencies) == 2 and margins[0] > margins[1] + 30
+    frequencies, margins, _ = crossings(*FIRST_LOWER)
+    assert len(frequencies) == 2 and margins[1] > margins[0] + 30
+
+    figures, values = loop_margins(tmp_path, loops)
+    assert values == pytest.approx([min(crossings(*loop)[1]) for loop in loops], abs=0.3)
+    assert figures["pm_deg"] == values[4]
+
+    # the first crossing, not the one that sets the margin
+    first = crossings(*SECOND_LOWER)[0][0]
+    assert figures["ugf_khz"] == pytest.approx(first / 1e3, rel=0.002)
+
+
+def test_margin_past_180_degrees_reads_unstable(tmp_path):
+    # five equal poles with 358 and 362 degrees of lag at the crossing
+    inside, past = (rational((1 / math.cos(math.radians(lag / 5))) ** 5, [10e3] * 5) for lag in (358, 362))
+    # a notch that drops the loop through unity with its phase leading
+    leading = rational(3, [1e6, 1e6], [(10e3, 5)])
+    loops = [inside, past, leading, PLAIN, past]
+    assert crossings(*inside)[1] == pytest.approx([-178], abs=0.01)
+    assert crossings(*past)[1] == pytest.approx([-182], abs=0.01)
+    assert crossings(*leading)[1] == pytest.approx([209.5], abs=0.1)
+
+    figures, values = loop_margins(tmp_path, loops)
+    assert values[0] == pytest.approx(-178, abs=0.3)
+    assert values[1:3] == [-180, -180]
+    assert values[3] == pytest.approx(min(crossings(*PLAIN)[1]), abs=0.3)
+    assert figures["pm_deg"] == -180
+    assert figures["ugf_khz"] == pytest.approx(crossings(*past)[0][0] / 1e3, rel=0.002)
+
+
+def test_margin_with_positive_feedback_at_the_bottom_of_the_sweep(tmp_path):
+    # lag at 0.1 Hz just inside and just past 90 degrees, both about 74 degrees of margin
+    inside = rational(30e3 / 1.7455e-3, [1.7455e-3, 100e3])
+    past = rational(30e3 * 100 / 1e-4 / 5.4, [1e-4, 5.4, 100e3], [100])
+    assert crossings(*inside)[2] == pytest.approx(-89, abs=0.1)
+    assert crossings(*past)[2] == pytest.approx(-91, abs=0.1)
+    assert crossings(*past)[1] == pytest.approx(crossings(*inside)[1], abs=0.5)
+
+    inverted = (-inside[0], inside[1])
+    figures, values = loop_margins(tmp_path, [inside, past, inverted, inside, past])
+    assert values[0] == pytest.approx(crossings(*inside)[1][0], abs=0.3)
+    assert values[3] == values[0]
+    assert values[1:3] + values[4:] == [-180] * 3
+    assert figures["pm_deg"] == -180
+
+
+def test_margin_needs_a_falling_unity_crossing(tmp_path):
+    # s_xfer with a constant denominator crashes ngspice 45, so the flat loop
+    # has its pole above the sweep
+    above = rational(1.02, [10e3])
+    below = rational(0.98, [10e3])
+    flat = rational(10, [1e9])
+    assert crossings(*above)[0] == pytest.approx([2010], rel=0.01)
+    assert len(crossings(*below)[0]) == len(crossings(*flat)[0]) == 0
+
+    figures, values = loop_margins(tmp_path, [above, below, flat, above, below])
+    assert values[0] == pytest.approx(crossings(*above)[1][0], abs=0.3)
+    assert values[3] == values[0]
+    assert values[1:3] + values[4:] == [-180] * 3
+    assert figures["ugf_khz"] == 0
+
+
+@pytest.mark.parametrize(
+    "garble",
+    [("vsn3 sn3 0 0\n", ""), ("vgp2 gp2 0 dc 0 ac 1", "vgp2 gp2 0 dc 0")],
+    ids=["missing node", "undriven gate"],
+)
+def test_margin_of_a_garbled_loop_fails(tmp_path, garble):
+    deck = loop_deck([PLAIN] * 5)
+    assert garble[0] in deck
     with pytest.raises(SpiceError):
-        run(bench("ota", TWO_POLE, gain=0.5, pole1=10, pole2=150e3), tmp_path / "flat")
+        run(deck.replace(*garble), tmp_path / "garbled")
 
 
 @pytest.mark.parametrize("damping", [0.3, 0.5, 0.7])

@@ -87,17 +87,43 @@ let gain = db(v(ooutp) - v(ooutn))
 meas ac dc_gain_db find gain at=1
 
 * codes 0 (12 dB) to 4 (-12 dB)
+let hertz = real(frequency)
+let points = length(hertz)
+let index = vector(points - 1)
 let code = 0
 while code < 5
   let loop = -(v(sp{$&code}) - v(sn{$&code})) / (v(gp{$&code}) - v(gn{$&code}))
   let loop_db = db(loop)
   let loop_deg = 180 / pi * cph(loop)
-  meas ac ugf when loop_db=0 fall=1
-  meas ac phase find loop_deg when loop_db=0 fall=1
-  let pm = 180 + phase
+
+  * phase referred to the bottom of the sweep
+  let loop_deg = loop_deg - 360 * ceil((loop_deg[0] - 180) / 360)
+
+  * falling unity crossings, interpolated between neighbouring points
+  let above = loop_db[0, points - 2]
+  let below = loop_db[1, points - 1]
+  let falling = (above ge 0) * (below lt 0)
+  * the divisor is held at 1 away from the crossings because ngspice fails
+  * the command on a divide by zero
+  let fraction = falling * above / ((above - below) * falling + 1 - falling)
+  let margin = 180 + loop_deg[0, points - 2] + fraction * (loop_deg[1, points - 1] - loop_deg[0, points - 2])
+
+  * a margin past +-180 is an unstable loop, not a wrapped good one
+  let margin = margin * (abs(margin) le 180) - 180 * (abs(margin) gt 180)
+  let pm = vecmin(margin * falling + 180 * (1 - falling))
+
+  * no crossing, or positive feedback at the bottom of the sweep
+  if vecmax(falling) eq 0 or abs(loop_deg[0]) gt 90
+    let pm = -180
+  end
   echo "pm_codes_deg = $&pm"
+
   if code = 4
-    let ugf_khz = ugf / 1000
+    let ugf_khz = 0
+    if vecmax(falling) gt 0
+      let first = vecmin(index * falling + points * (1 - falling))
+      let ugf_khz = hertz[first] * (hertz[first + 1] / hertz[first]) ^ fraction[first] / 1000
+    end
     echo "ugf_khz = $&ugf_khz"
     echo "pm_deg = $&pm"
   end
