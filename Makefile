@@ -3,9 +3,9 @@ PY = $(VENV)/bin/python
 BLOCKS = pga_ota
 SIGNOFF = signoff/pga.toml
 
-.PHONY: all venv netlist gds signoff test clean
+.PHONY: all venv netlist gds check signoff test clean
 
-all: netlist gds
+all: netlist gds check
 	signoff run $(SIGNOFF)
 
 venv: $(VENV)/.installed
@@ -20,6 +20,9 @@ netlist: venv
 
 gds: venv
 	set -e; for block in $(BLOCKS); do $(PY) -m bladesizer draw $$block; done
+
+check: venv
+	set -e; for block in $(BLOCKS); do $(PY) -m bladesizer check $$block; done
 
 signoff:
 	signoff run $(SIGNOFF)

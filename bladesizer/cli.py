@@ -26,14 +26,22 @@ def main(argv=None) -> int:
     netlist.add_argument("block", metavar="BLOCK")
     draw = commands.add_parser("draw", help="draw a block's layout")
     draw.add_argument("block", metavar="BLOCK")
+    check = commands.add_parser("check", help="run the own checks of a cell's netlist and layout")
+    check.add_argument("block", metavar="BLOCK")
     arguments = parser.parse_args(argv)
 
     root = Path.cwd()
     try:
         if arguments.command == "netlist":
             _module("netlist").write(arguments.block, root)
-        else:
+        elif arguments.command == "draw":
             _module("layout").draw(arguments.block, root)
+        else:
+            results = _module("checks").run(arguments.block, root)
+            for result in results:
+                print(result.report(arguments.block))
+            if not all(result.passed for result in results):
+                return 1
     except KitError as error:
         print(f"bladesizer: error: {error}", file=sys.stderr)
         return 1

@@ -1,4 +1,6 @@
+import re
 import tomllib
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import jinja2
@@ -42,6 +44,12 @@ def design(cell: str, root: Path) -> dict:
     return data[table]
 
 
+def netlist_path(cell: str, root: Path) -> Path:
+    if cell not in CELLS:
+        raise KitError(f"unknown cell {cell!r}, known cells: {', '.join(sorted(CELLS))}")
+    return root / "blocks" / CELLS[cell][0] / f"{cell}.spice"
+
+
 def render(cell: str, root: Path) -> str:
     values = design(cell, root)
     devices = kit("ihp-sg13g2")
@@ -74,6 +82,115 @@ def render(cell: str, root: Path) -> str:
 
 def write(cell: str, root: Path) -> Path:
     text = render(cell, root)
-    path = root / "blocks" / CELLS[cell][0] / f"{cell}.spice"
+    path = netlist_path(cell, root)
     path.write_text(text)
     return path
+
+
+# reading a subcircuit back
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    nets: tuple
+    model: str
+    params: tuple = ()
+
+    def param(self, key: str) -> float:
+        values = dict(self.params)
+        if key not in values:
+            raise KitError(f"{self.name} has no parameter {key}")
+        return values[key]
+
+    def __str__(self) -> str:
+        values = " ".join(f"{key}={value:.6g}" for key, value in self.params)
+        return f"{self.name} {' '.join(self.nets)} {self.model} {values}".rstrip()
+
+
+@dataclass
+class Subcircuit:
+    name: str
+    ports: tuple
+    devices: list = field(default_factory=list)
+
+    @property
+    def nets(self) -> set:
+        return set(self.ports) | {net for device in self.devices for net in device.nets}
+
+
+def value(text: str) -> float:
+    match = NUMBER.match(text)
+    if not match:
+        raise ValueError(f"{text!r} is not a number")
+    number, suffix = match.groups()
+    return float(number) * (SUFFIXES[suffix.lower()] if suffix else 1.0)
+
+
+def _lines(text: str) -> list[tuple[int, str]]:
+    """Logical lines with their first line number, continuations joined and comments dropped."""
+    lines = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not lines:
+                raise KitError(f"line {number}: a continuation with nothing to continue")
+            lines[-1] = (lines[-1][0], f"{lines[-1][1]} {stripped[1:].strip()}")
+        else:
+            lines.append((number, stripped))
+    return lines
+
+
+def _device(words: list[str]) -> Device:
+    positional = [word for word in words if "=" not in word]
+    if positional != words[: len(positional)]:
+        raise ValueError("a net or model follows a parameter")
+    if len(positional) < 3:
+        raise ValueError("an instance needs a name, at least one net and a model")
+    params = []
+    for word in words[len(positional):]:
+        key, _, text = word.partition("=")
+        if not key or not text:
+            raise ValueError(f"{word!r} is not a parameter")
+        params.append((key.lower(), value(text)))
+    return Device(positional[0].lower(), tuple(net.lower() for net in positional[1:-1]), positional[-1].lower(), tuple(sorted(params)))
+
+
+def parse_subcircuit(text: str, cell: str, source: str = "netlist") -> Subcircuit:
+    """The subcircuit cell of a netlist; only subcircuit instances are read inside it."""
+    found = None
+    for number, line in _lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if found is None:
+            if keyword == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
+                found = Subcircuit(cell, tuple(word.lower() for word in words[2:]))
+            continue
+        if keyword == ".ends":
+            if not found.devices:
+                raise KitError(f"{source}: subcircuit {cell} holds no device")
+            return found
+        if not keyword.startswith("x"):
+            raise KitError(f"{source}, line {number}: cannot read {line!r} inside {cell}, only subcircuit instances are read")
+        try:
+            found.devices.append(_device(words))
+        except ValueError as error:
+            raise KitError(f"{source}, line {number}: {error}: {line!r}") from None
+    if found is None:
+        raise KitError(f"{source}: no .subckt {cell}")
+    raise KitError(f"{source}: subcircuit {cell} has no .ends")
+
+
+def read_subcircuit(path: Path, cell: str) -> Subcircuit:
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise KitError(f"{path} not found") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise KitError(f"{path} cannot be read ({error})") from None
+    return parse_subcircuit(text, cell, str(path))

@@ -5,15 +5,20 @@ from ..kit import KitError
 CELLS = ("pga_ota",)
 
 
-def draw(block: str, root: Path) -> Path:
+def build(block: str, root: Path):
+    """The drawing of a block, before it is written."""
     if block not in CELLS:
         raise KitError(f"no layout generator for {block!r}, known cells: {', '.join(CELLS)}")
     from . import pga_ota
 
     try:
-        drawing = pga_ota.build(root)
+        return pga_ota.build(root)
     except ValueError as error:
         raise KitError(f"{block}: {error}") from None
+
+
+def draw(block: str, root: Path) -> Path:
+    drawing = build(block, root)
     path = root / "build" / "gds" / f"{block}.gds"
     path.parent.mkdir(parents=True, exist_ok=True)
     drawing.layout.write(str(path))

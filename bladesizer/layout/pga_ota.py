@@ -4,7 +4,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from ..kit import KitError
-from ..netlist import design, render
+from ..netlist import design, parse_subcircuit, render
 from .devices import draw, label, mim, mos, pad_size, rhigh_string, wire
 from .place import Placed, Slot, grid, place_at
 from .route import Lanes, stack, trunk
@@ -58,17 +58,15 @@ def _table(values: dict, *keys: str):
 def transistors(root) -> dict:
     """Gate, drain, source and fingers of every transistor of the netlist, units merged."""
     devices = {}
-    for line in render(CELL, root).splitlines():
-        words = line.split()
-        if len(words) < 6 or not words[5].startswith("sg13_lv_"):
+    for device in parse_subcircuit(render(CELL, root), CELL).devices:
+        if not device.model.startswith("sg13_lv_"):
             continue
-        name = re.sub(r"_\d+$", "", words[0])
-        drain, gate, source = words[1:4]
-        fingers = int(re.search(r"\bng=(\d+)", line).group(1))
+        name = re.sub(r"_\d+$", "", device.name)
+        drain, gate, source = device.nets[:3]
         gate_, drain_, source_, count = devices.get(name, (gate, drain, source, 0))
         if (gate_, drain_, source_) != (gate, drain, source):
             raise KitError(f"{CELL}: the units of {name} differ in their nets")
-        devices[name] = (gate, drain, source, count + fingers)
+        devices[name] = (gate, drain, source, count + int(device.param("ng")))
     if set(devices) != set(GROUPS):
         raise KitError(f"{CELL}: the layout knows {sorted(set(GROUPS) - set(devices))} beyond the netlist"
                        f" and lacks {sorted(set(devices) - set(GROUPS))}")

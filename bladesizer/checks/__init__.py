@@ -1,0 +1,51 @@
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..kit import KitError
+from ..netlist import design, netlist_path, read_subcircuit
+
+
+@dataclass
+class Result:
+    check: str
+    passed: bool
+    summary: str
+    misses: list = field(default_factory=list)
+
+    def report(self, cell: str) -> str:
+        lines = [f"{cell} {self.check}: {'pass' if self.passed else 'FAIL'}, {self.summary}"]
+        return "\n".join(lines + [f"  {miss}" for miss in self.misses])
+
+
+def settings(cell: str, root: Path) -> dict:
+    values = design(cell, root)
+    table = values.get("checks")
+    if not isinstance(table, dict):
+        raise KitError(f"design.toml has no [{cell}.checks] table")
+    return table
+
+
+def drawn_units(drawing) -> list:
+    """(device, active box) of every drawn unit in the top cell, dummies left out."""
+    units = []
+    for key, block in drawing.grids.items():
+        trans = drawing.placed[key].trans
+        for slot, unit in block.units:
+            if slot.name != "dummy":
+                units.append((slot.name, unit.pin("activ").transformed(trans)))
+    return units
+
+
+def run(cell: str, root: Path) -> list[Result]:
+    from . import centroid, symmetry
+    from ..layout import build
+
+    table = settings(cell, root)
+    for key in ("halves", "common_centroid", "centroid_um"):
+        if key not in table:
+            raise KitError(f"[{cell}.checks] in design.toml has no {key}")
+
+    subcircuit = read_subcircuit(netlist_path(cell, root), cell)
+    results = [symmetry.check(subcircuit, table["halves"])]
+    results.append(centroid.check(drawn_units(build(cell, root)), table["common_centroid"], table["centroid_um"]))
+    return results

@@ -1,0 +1,233 @@
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from bladesizer.checks import centroid, run, symmetry
+from bladesizer.kit import KitError
+from bladesizer.netlist import parse_subcircuit, read_subcircuit
+
+ROOT = Path(__file__).resolve().parents[1]
+FAULTS = ROOT / "tests" / "faults"
+
+# a differential pair with steered loads, a tail and a resistor string a side
+PAIR = """
+.subckt amp vdd vss inp inn outp outn tail
+xm1 outn inp tail vss sg13_lv_nmos w=4u l=1u ng=2
+xm2 outp inn tail vss sg13_lv_nmos w=4u l=1u ng=2
+xm3 outn cmfb vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+xm4 outp cmfb vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+xmt tail tail vss vss sg13_lv_nmos w=2u l=8u ng=1
+xrp0 outp rp1 vss rhigh w=0.5u l=10u
+xrp1 rp1 rp2 vss rhigh w=0.5u l=10u
+xrn0 outn rn1 vss rhigh w=0.5u l=10u
+xrn1 rn1 rn2 vss rhigh w=0.5u l=10u
+.ends amp
+"""
+HALVES = [["inp", "inn"], ["outp", "outn"], ["rp*", "rn*"]]
+
+
+def amp(text: str = PAIR):
+    return parse_subcircuit(text, "amp")
+
+
+# netlist reader
+
+def test_reader_takes_sizes_and_continuations():
+    cell = parse_subcircuit(".subckt c a b\nxr a b\n+ vss rhigh w=0.5u\n+ l=2meg\n.ends\n", "c")
+    device = cell.devices[0]
+    assert device.nets == ("a", "b", "vss")
+    assert device.model == "rhigh"
+    assert device.param("w") == pytest.approx(0.5e-6)
+    assert device.param("l") == pytest.approx(2e6)
+    with pytest.raises(KitError, match="no parameter ng"):
+        device.param("ng")
+
+
+@pytest.mark.parametrize("text, message", [
+    (".subckt other a\nxm a b sg13_lv_nmos\n.ends\n", "no .subckt amp"),
+    (".subckt amp a\nxm a b sg13_lv_nmos w=1u\n", "no .ends"),
+    (".subckt amp a\n.ends\n", "holds no device"),
+    (".subckt amp a\nxm a b sg13_lv_nmos w=1q\n.ends\n", "not a number"),
+    (".subckt amp a\nxm a b sg13_lv_nmos w={width}\n.ends\n", "not a number"),
+    (".subckt amp a\nxm a w=1u b sg13_lv_nmos\n.ends\n", "follows a parameter"),
+    (".subckt amp a\nxm sg13_lv_nmos\n.ends\n", "needs a name"),
+    (".subckt amp a\nr1 a b 1k\n.ends\n", "only subcircuit instances"),
+    ("+ w=1u\n.subckt amp a\n.ends\n", "continuation"),
+])
+def test_reader_refuses_garbled_netlists(text, message):
+    with pytest.raises(KitError, match=message):
+        parse_subcircuit(text, "amp")
+
+
+def test_missing_netlist(tmp_path):
+    with pytest.raises(KitError, match="not found"):
+        read_subcircuit(tmp_path / "amp.spice", "amp")
+
+
+# symmetry
+
+def test_symmetric_cell_passes():
+    result = symmetry.check(amp(), HALVES)
+    assert result.passed, result.misses
+
+
+@pytest.mark.parametrize("device, edited", [
+    ("xm1 outn inp tail vss sg13_lv_nmos w=4u l=1u ng=2", "xm1 outn inp tail vss sg13_lv_nmos w=2u l=1u ng=1"),
+    ("xm2 outp inn tail vss sg13_lv_nmos w=4u l=1u ng=2", "xm2 outp inn tail vss sg13_lv_nmos w=2u l=1u ng=1"),
+])
+def test_halved_device_on_either_side_fails(device, edited):
+    result = symmetry.check(amp(PAIR.replace(device, edited)), HALVES)
+    assert not result.passed
+    assert any(miss.startswith(("xm1", "xm2")) for miss in result.misses)
+    assert len(result.misses) == 2
+
+
+def test_other_model_fails():
+    result = symmetry.check(amp(PAIR.replace("xm4 outp cmfb vdd vdd sg13_lv_pmos", "xm4 outp outn vdd vdd sg13_hv_pmos")), HALVES)
+    assert not result.passed
+
+
+def test_extra_unit_on_one_side_fails():
+    text = PAIR.replace(".ends amp", "xm1b outn inp tail vss sg13_lv_nmos w=4u l=1u ng=2\n.ends amp")
+    result = symmetry.check(amp(text), HALVES)
+    assert not result.passed
+    assert len(result.misses) == 3
+
+
+def test_wrong_string_net_fails():
+    result = symmetry.check(amp(PAIR.replace("xrn1 rn1 rn2 vss", "xrn1 rn1 rn2 vdd")), HALVES)
+    assert {miss.split()[0] for miss in result.misses} == {"xrp1", "xrn1"}
+
+
+@pytest.mark.parametrize("halves, message", [
+    ([["inp", "inx"]], "does not have"),
+    ([["inp", "inn"], ["inn", "outp"]], "two pairs"),
+    ([["inp", "inp"]], "onto itself"),
+    ([["rp*", "outn"]], "one wildcard"),
+    ([["rq*", "rz*"]], "match no net"),
+    ([["rp*", "rn*"], ["outp", "outn"], ["inp"]], "not a pair"),
+    ([], "list of net pairs"),
+])
+def test_bad_halves_fail(halves, message):
+    with pytest.raises(KitError, match=message):
+        symmetry.check(amp(), halves)
+
+
+def test_wildcard_without_partner_fails():
+    text = PAIR.replace("xrp1 rp1 rp2 vss", "xrp1 rp1 rp3 vss")
+    with pytest.raises(KitError, match="no partner for rp3, rn2"):
+        symmetry.check(amp(text), HALVES)
+
+
+# centroid
+
+def box(x_nm: int, y_nm: int, width: int = 1000, height: int = 1000) -> db.Box:
+    return db.Box(x_nm - width // 2, y_nm - height // 2, x_nm + width // 2, y_nm + height // 2)
+
+
+def test_centroid_weights_units_by_area():
+    centres = centroid.centroids([("a", box(0, 0, 2000, 1000)), ("a", box(3000, 0, 1000, 1000))])
+    assert centres["a"] == pytest.approx((1000, 0))
+
+
+@pytest.mark.parametrize("offset_nm, passed", [(99, True), (100, True), (101, False)])
+def test_centroid_limit(offset_nm, passed):
+    units = [("a", box(0, 0)), ("a", box(4000, 0)), ("b", box(2000 + offset_nm, 0))]
+    result = centroid.check(units, [["a", "b"]], 0.1)
+    assert result.passed == passed
+
+
+@pytest.mark.parametrize("groups", [[["a", "b"], ["c", "d"]], [["c", "d"], ["a", "b"]]])
+def test_centroid_reports_the_worst_group(groups):
+    units = [("a", box(0, 0)), ("b", box(50, 0)), ("c", box(0, 0)), ("d", box(0, 200))]
+    result = centroid.check(units, groups, 0.1)
+    assert not result.passed
+    assert "0.200 um (c and d)" in result.summary
+    assert result.misses == ["c and d: centroids 0.200 um apart, at most 0.1 um"]
+
+
+@pytest.mark.parametrize("groups, limit, message", [
+    ([["a", "x"]], 0.1, "does not draw"),
+    ([["a"]], 0.1, "two or more"),
+    ([], 0.1, "list of device groups"),
+    ([["a", "b"]], 0, "positive number"),
+    ([["a", "b"]], "0.1", "positive number"),
+])
+def test_centroid_refuses_bad_settings(groups, limit, message):
+    with pytest.raises(KitError, match=message):
+        centroid.check([("a", box(0, 0)), ("b", box(0, 0))], groups, limit)
+
+
+# the cell as designed, and planted faults in a copy
+
+def test_design_passes():
+    results = run("pga_ota", ROOT)
+    assert [result.check for result in results] == ["symmetry", "centroid"]
+    assert all(result.passed for result in results), [result.misses for result in results]
+
+
+def copy_project(tmp_path: Path) -> Path:
+    copy = tmp_path / "project"
+    for folder in ("bladesizer", "blocks"):
+        shutil.copytree(ROOT / folder, copy / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    return copy
+
+
+def bladesizer(copy: Path, *arguments: str) -> subprocess.CompletedProcess:
+    environment = dict(os.environ, PYTHONPATH=str(copy))
+    return subprocess.run([sys.executable, "-m", "bladesizer", *arguments], cwd=copy, env=environment, capture_output=True, text=True)
+
+
+def planted(tmp_path: Path, patch: str | None) -> subprocess.CompletedProcess:
+    copy = copy_project(tmp_path)
+    if patch:
+        with (FAULTS / patch).open() as handle:
+            subprocess.run(["patch", "-p1", "--quiet"], cwd=copy, stdin=handle, check=True)
+    written = bladesizer(copy, "netlist", "pga_ota")
+    assert written.returncode == 0, written.stderr
+    return bladesizer(copy, "check", "pga_ota")
+
+
+def test_clean_copy_passes(tmp_path):
+    result = planted(tmp_path, None)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "pga_ota symmetry: pass" in result.stdout
+
+
+def test_halved_sink_fails(tmp_path):
+    result = planted(tmp_path, "halved_sink.patch")
+    assert result.returncode == 1
+    assert "pga_ota symmetry: FAIL" in result.stdout
+    assert "\n  xmsinkp outp ibias vss vss" in result.stdout
+    assert "pga_ota centroid: pass" in result.stdout
+
+
+def test_aabb_pair_fails(tmp_path):
+    result = planted(tmp_path, "aabb_pair.patch")
+    assert result.returncode == 1
+    assert "pga_ota symmetry: pass" in result.stdout
+    assert "pga_ota centroid: FAIL" in result.stdout
+    assert "\n  xm1 and xm2: centroids" in result.stdout
+
+
+def test_garbled_netlist_fails_the_command(tmp_path):
+    copy = copy_project(tmp_path)
+    netlist = copy / "blocks" / "pga" / "pga_ota.spice"
+    netlist.write_text(netlist.read_text().replace("w=16u", "w=16uu", 1))
+    result = bladesizer(copy, "check", "pga_ota")
+    assert result.returncode == 1
+    assert "not a number" in result.stderr
+
+
+def test_missing_checks_table_fails(tmp_path):
+    copy = copy_project(tmp_path)
+    design = copy / "blocks" / "pga" / "design.toml"
+    design.write_text(design.read_text().replace("[pga_ota.checks]", "[pga_ota.unchecked]"))
+    result = bladesizer(copy, "check", "pga_ota")
+    assert result.returncode == 1
+    assert "no [pga_ota.checks] table" in result.stderr
