@@ -175,3 +175,59 @@ corner.
        holding the virtual grounds to 20 mV, and the select switches must be
        sized for that leakage.
      - Not built yet. Listed under study:pga:crossings.
+
+Review of the first OTA
+-----------------------
+
+The review of the first OTA rebuilt it from a clean clone and signed it off,
+simulated the crossings at ss -40 C and at ff 85 C 1.08 V, and signed off
+eight changed copies of its template, layout generator and design file. The
+findings below came out of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - With the second stage's gates swapped the loop has positive feedback,
+       yet the OTA bench printed phase margins of 204 to 575 deg, which the
+       rows read as met. A loop that never crossed unity left the figure
+       unprinted.
+     - serious
+     - The phase is referred to the lowest frequency of the sweep. A loop
+       whose phase there lies outside -90 to 90 deg, a loop without a falling
+       unity crossing and a crossing whose margin lies outside -180 to 180 deg
+       all print -180. Otherwise the lowest margin over the falling crossings
+       is printed. The PGA's loop bench must follow the same rule.
+     - tests/test_benches.py: the two-pole stand-in with its sense reversed,
+       stand-ins with margins of about 59 and 61 deg against the numpy model,
+       no crossing, and the bench's control block on chosen loop gains (two
+       crossings in both orders, 358 and 362 deg of lag, -89 and -91 deg at
+       0.1 Hz).
+   * - F2
+     - Halving one output sink (30 against 60 nA) and placing the input pair
+       AABB instead of ABBA both passed every check.
+     - moderate
+     - ``bladesizer check`` maps the netlist onto itself under the net pairs
+       of the two halves that ``[pga_ota.checks]`` names, and fails on a
+       device without a mirror partner of the same model and sizes. It also
+       fails when the members of a common-centroid group have centroids more
+       than ``centroid_um`` apart in the generator's placement. CI runs it on
+       every cell that it builds.
+     - tests/test_checks.py: the patches tests/faults/halved_sink.patch and
+       tests/faults/aabb_pair.patch applied to a copy, a group just past and
+       just inside the centroid limit, net pairs that name a missing net, and
+       a missing or garbled netlist.
+   * - F3
+     - At ss and -40 C the pseudo-resistors of the common-mode sense reach
+       about a teraohm, the operating point does not converge and the output
+       common mode sits 23 to 26 mV above vcm, still moving.
+     - serious
+     - Not mended yet. The sense must work at every corner and crossing, and
+       the common-mode rows must run at -40 C and 85 C.
+     - Listed under study:pga:crossings.

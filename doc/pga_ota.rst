@@ -147,6 +147,17 @@ n-well inside a closed ntap ring tied to vdd. Each pseudo-resistor n-well is
 tied to the device's own source node (outp, outn or cms). The nulling strings
 lie beside the input stage and the Miller capacitors outside them.
 
+Own checks
+----------
+
+``bladesizer check pga_ota`` holds the netlist to its own mirror image under
+the net pairs of the two halves (inp and inn, outp and outn, n1p and n1n, zp
+and zn, the inner nets of the nulling strings, midp and midn). It also holds
+four common-centroid groups to 0.1 um between their members' centroids: the
+input pair, the CMFB pair, the first-stage loads, and the tail with the CMFB
+tail and the reference. In ``make check`` of this release every one of the 45
+devices has a mirror partner, and the centroids of every group coincide.
+
 Figures
 -------
 
@@ -154,6 +165,11 @@ The OTA's own rows, after extraction at the three corners of the PGA's
 specification, from ``signoff run signoff/pga.toml`` of this release. Where a
 bench prints a figure for every gain code, the worst code is given. Only
 ota_cm_overshoot is a binding row; the others are stretch rows of the project.
+
+The phase margins are read at the falling unity crossings of the loop gain,
+with the phase referred to 0.1 Hz, and the lowest is printed. A loop that
+shows positive feedback at 0.1 Hz, never falls through unity or has a margin
+outside -180 to 180 deg prints -180.
 
 .. list-table::
    :header-rows: 1
