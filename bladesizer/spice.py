@@ -104,9 +104,13 @@ def run(deck: str, folder, figures=None, kit=None) -> dict[str, float]:
     if executable is None:
         log.write_text("")
         raise failure("ngspice not found on PATH")
+    # line-buffered, so that an error on stderr never lands inside a printed figure
+    command = [executable, "-b", "deck.sp"]
+    if shutil.which("stdbuf"):
+        command = [shutil.which("stdbuf"), "-oL", "-eL"] + command
     with log.open("w") as handle:
         status = subprocess.run(
-            [executable, "-b", "deck.sp"],
+            command,
             cwd=folder,
             env=environment,
             stdin=subprocess.DEVNULL,

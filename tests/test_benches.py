@@ -15,11 +15,14 @@ TT = corners(ROOT / "signoff" / "pga.limits.toml")[0]
 CODES = [(16e-12, 4e-12), (16e-12, 8e-12), (8e-12, 8e-12), (8e-12, 16e-12), (4e-12, 16e-12)]
 R_I = 1.105e6
 
+# the inner nets that the benches start newton's iterations on
+INNER = "".join(f"r{net} {net} vss 1meg\n" for net in ("n1p", "n1n", "cmfb", "cmo", "tail", "ctailp", "ctailn"))
+
 # a differential amplifier of two real poles, outputs about vcm
 TWO_POLE = """
-.subckt pga_ota vdd vss inp inn outp outn vcm cms ibias
+.subckt pga_ota vdd vss inp inn outp outn vcm ibias
 rbias ibias vss 1meg
-isupply vdd vss 300n
+""" + INNER + """isupply vdd vss 300n
 gin vss a inp inn 1u
 rfirst a vss {gain / 1u}
 cfirst a vss {1 / (6.283185307 * pole1 * gain / 1u)}
@@ -28,7 +31,6 @@ rsecond b c 1k
 csecond c vss {1 / (6.283185307 * pole2 * 1k)}
 eoutp outp vcm c vss 0.5
 eoutn outn vcm c vss -0.5
-rcms cms vcm 1k
 .ends
 """
 
@@ -39,14 +41,13 @@ REVERSED = TWO_POLE.replace("eoutp outp vcm c vss 0.5", "eoutp outp vcm c vss -0
 
 # outputs that follow vcm through a second-order low-pass
 SECOND_ORDER = """
-.subckt pga_ota vdd vss inp inn outp outn vcm cms ibias
+.subckt pga_ota vdd vss inp inn outp outn vcm ibias
 rbias ibias vss 1meg
-rdamp vcm m {damping * 2 * sqrt(1 / 6.333e-11)}
+""" + INNER + """rdamp vcm m {damping * 2 * sqrt(1 / 6.333e-11)}
 lfilter m f 1
 cfilter f vss 6.333e-11
 eoutp outp vss f vss 1
 eoutn outn vss f vss 1
-rcms cms vcm 1k
 .ends
 """
 
@@ -80,52 +81,57 @@ def margin(gain, pole1, pole2, c_i, c_f):
 
 
 def test_ota_bench_against_two_pole_model(tmp_path):
-    folder = tmp_path / "ota"
     model = dict(gain=1e4, pole1=10, pole2=150e3)
-    figures = run(bench("ota", TWO_POLE, **model), folder, figures=["idd_na", "dc_gain_db", "ugf_khz", "pm_deg"])
-
+    figures = run(bench("ota", TWO_POLE, **model), tmp_path / "ota", figures=["idd_na", "dc_gain_db"])
     assert figures["idd_na"] == pytest.approx(310, abs=0.5)
     expected_gain = 1e4 / abs((1 + 1j / 10) * (1 + 1j / 150e3))
     assert figures["dc_gain_db"] == pytest.approx(20 * math.log10(expected_gain), abs=0.05)
+
+
+def test_loop_bench_against_two_pole_model(tmp_path):
+    folder = tmp_path / "loop"
+    model = dict(gain=1e4, pole1=10, pole2=150e3)
+    figures = run(bench("ota_loop", TWO_POLE, **model), folder, figures=["vocm_mv", "ugf_khz", "pm_deg"])
 
     ugf, phase_margin = margin(**model, c_i=4e-12, c_f=16e-12)
     assert figures["ugf_khz"] == pytest.approx(ugf / 1e3, rel=0.01)
     assert figures["pm_deg"] == pytest.approx(phase_margin, abs=0.5)
 
-    # one margin a code, in code order
+    # one margin and one output common mode a code, in code order
     expected = [margin(**model, c_i=c_i, c_f=c_f)[1] for c_i, c_f in CODES]
     assert printed(folder, "pm_codes_deg") == pytest.approx(expected, abs=0.5)
     assert len(set(round(value) for value in expected)) > 1
+    assert printed(folder, "vocm_mv") == pytest.approx([0] * 5, abs=1e-3)
 
 
-def test_ota_bench_margin_falls_with_second_pole(tmp_path):
-    high = run(bench("ota", TWO_POLE, gain=1e4, pole1=10, pole2=300e3), tmp_path / "high")
-    low = run(bench("ota", TWO_POLE, gain=1e4, pole1=10, pole2=60e3), tmp_path / "low")
+def test_loop_bench_margin_falls_with_second_pole(tmp_path):
+    high = run(bench("ota_loop", TWO_POLE, gain=1e4, pole1=10, pole2=300e3), tmp_path / "high")
+    low = run(bench("ota_loop", TWO_POLE, gain=1e4, pole1=10, pole2=60e3), tmp_path / "low")
     assert low["pm_deg"] < high["pm_deg"] - 10
 
 
 @pytest.mark.parametrize("pole2", [118e3, 130.5e3])
-def test_ota_bench_either_side_of_60_degrees(tmp_path, pole2):
+def test_loop_bench_either_side_of_60_degrees(tmp_path, pole2):
     model = dict(gain=1e4, pole1=10, pole2=pole2)
     expected = margin(**model, c_i=4e-12, c_f=16e-12)[1]
     assert abs(expected - 60) == pytest.approx(1, abs=0.1)
 
-    figures = run(bench("ota", TWO_POLE, **model), tmp_path / "ota")
+    figures = run(bench("ota_loop", TWO_POLE, **model), tmp_path / "loop")
     assert figures["pm_deg"] == pytest.approx(expected, abs=0.3)
     assert (figures["pm_deg"] > 60) == (expected > 60)
 
 
-def test_ota_bench_with_reversed_sense_reads_unstable(tmp_path):
+def test_loop_bench_with_reversed_sense_reads_unstable(tmp_path):
     assert REVERSED != TWO_POLE
     folder = tmp_path / "reversed"
-    figures = run(bench("ota", REVERSED, gain=1e4, pole1=10, pole2=150e3), folder)
+    figures = run(bench("ota_loop", REVERSED, gain=1e4, pole1=10, pole2=150e3), folder)
     assert figures["pm_deg"] == -180
     assert printed(folder, "pm_codes_deg") == [-180] * 5
 
 
-def test_ota_bench_without_crossover_reads_unstable(tmp_path):
+def test_loop_bench_without_crossover_reads_unstable(tmp_path):
     folder = tmp_path / "flat"
-    figures = run(bench("ota", TWO_POLE, gain=0.5, pole1=10, pole2=150e3), folder, figures=["ugf_khz", "pm_deg"])
+    figures = run(bench("ota_loop", TWO_POLE, gain=0.5, pole1=10, pole2=150e3), folder, figures=["ugf_khz", "pm_deg"])
     assert figures["ugf_khz"] == 0
     assert figures["pm_deg"] == -180
     assert printed(folder, "pm_codes_deg") == [-180] * 5
@@ -166,29 +172,31 @@ def listed(polynomial) -> str:
 
 
 def loop_deck(loops) -> str:
-    """The ota bench's control block on five loop gains, one a code, from s_xfer blocks.
+    """The loop bench's control block on five loop gains, one a code, from s_xfer blocks.
 
-    Each block drives its sp node with minus the loop gain times gp, and the
-    bench negates the sense difference back.
+    Each block drives its own node with minus the loop gain times gp, the code
+    picks one onto sp, and the bench negates the sense difference back. The
+    replica and output nodes are held where the bench reads them.
     """
     lines = [
         "loop gain margins",
-        "vddo vddo 0 1.2",
-        "rddo vddo 0 4meg",
+        ".param power=1 start=0 n1=0.9 cm=0.7 tail=0.5 ctail=0.5 code=0",
         "vcm vcm 0 0.6",
-        "vooutp ooutp 0 0.6 ac 0.5",
-        "vooutn ooutn 0 0.6 ac -0.5",
+        "voutp outp 0 0.6",
+        "voutn outn 0 0.6",
+        "vgp gp 0 dc 0 ac 1",
+        "vgn gn 0 0",
+        "vsn sn 0 0",
     ]
+    lines += [f"v{node} {node} 0 0.5" for node in ("rn1", "rcm", "rtail", "rct")]
     for code, (numerator, denominator) in enumerate(loops):
         lines += [
-            f"vgp{code} gp{code} 0 dc 0 ac 1",
-            f"vgn{code} gn{code} 0 0",
-            f"vsn{code} sn{code} 0 0",
-            f"aloop{code} gp{code} sp{code} loop{code}",
-            f".model loop{code} s_xfer(gain=-1 num_coeff=[{listed(numerator)}] den_coeff=[{listed(denominator)}]"
+            f"aloop{code} gp loop{code} model{code}",
+            f".model model{code} s_xfer(gain=-1 num_coeff=[{listed(numerator)}] den_coeff=[{listed(denominator)}]"
             f" denormalized_freq={2 * math.pi:.17g})",
+            f"epick{code} {'sp' if code == 0 else f'sum{code}'} {f'sum{code + 1}' if code < 4 else 0} loop{code} 0 {{code == {code} ? 1 : 0}}",
         ]
-    return "\n".join(lines) + "\n" + control("ota")
+    return "\n".join(lines) + "\n" + control("ota_loop")
 
 
 def loop_margins(tmp_path, loops) -> tuple[dict, list[float]]:
@@ -271,7 +279,7 @@ def test_margin_needs_a_falling_unity_crossing(tmp_path):
 
 @pytest.mark.parametrize(
     "garble",
-    [("vsn3 sn3 0 0\n", ""), ("vgp2 gp2 0 dc 0 ac 1", "vgp2 gp2 0 dc 0")],
+    [("vsn sn 0 0\n", ""), ("vgp gp 0 dc 0 ac 1", "vgp gp 0 dc 0")],
     ids=["missing node", "undriven gate"],
 )
 def test_margin_of_a_garbled_loop_fails(tmp_path, garble):
@@ -298,10 +306,39 @@ def test_cmstep_without_overshoot(tmp_path):
 
 
 def test_cmstep_without_a_step_fails(tmp_path):
-    # outputs stuck at vss give no step to divide by
+    # outputs stuck at vss do not follow vcm
+    folder = tmp_path / "stuck"
     stuck = SECOND_ORDER.replace("f vss 1", "f vss 0")
-    with pytest.raises(SpiceError):
-        run(bench("ota_cmstep", stuck, damping=0.5), tmp_path / "stuck")
+    run(bench("ota_cmstep", stuck, damping=0.5), folder)
+    assert printed(folder, "overshoot_pct") == [1000] * 5
+
+
+@pytest.mark.parametrize("scale, failed", [(0.905, False), (0.895, True)])
+def test_cmstep_step_just_inside_and_just_past_its_tolerance(tmp_path, scale, failed):
+    # outputs that follow vcm at 90.5 and 89.5 % of the step
+    folder = tmp_path / "scaled"
+    scaled = SECOND_ORDER.replace("eoutp outp vss f vss 1", f"eoutp outp vss f vss {scale}").replace(
+        "eoutn outn vss f vss 1", f"eoutn outn vss f vss {scale}"
+    )
+    run(bench("ota_cmstep", scaled, damping=0.5), folder)
+    values = printed(folder, "overshoot_pct")
+    expected = 100 * math.exp(-math.pi * 0.5 / math.sqrt(0.75))
+    assert values == ([1000] * 5 if failed else pytest.approx([expected] * 5, abs=0.5))
+
+
+@pytest.mark.parametrize("drift_mv, failed", [(0.19, False), (0.21, True)])
+def test_cmstep_unsettled_before_the_step_fails(tmp_path, drift_mv, failed):
+    # a common mode that creeps up before the step, as from a start away from its solution
+    folder = tmp_path / "drift"
+    drifting = SECOND_ORDER.replace(
+        "eoutp outp vss f vss 1\neoutn outn vss f vss 1",
+        f"vdrift d vss pwl(0 0 95u {drift_mv}m)\neoutp outp d f vss 1\neoutn outn d f vss 1",
+    )
+    assert drifting != SECOND_ORDER
+    run(bench("ota_cmstep", drifting, damping=0.5), folder)
+    values = printed(folder, "overshoot_pct")
+    expected = 100 * math.exp(-math.pi * 0.5 / math.sqrt(0.75))
+    assert values == ([1000] * 5 if failed else pytest.approx([expected] * 5, abs=0.5))
 
 
 def control(name: str) -> str:
@@ -309,17 +346,28 @@ def control(name: str) -> str:
     return text[text.index(".control"):]
 
 
-def waveform(level_before: float, level_after: float, change_ms: float) -> str:
-    return f"pwl(0 {level_before} {change_ms}m {level_before} {change_ms + 0.001}m {level_after})"
+def waveform(level: float, change_ms: float, start_ms: float = 3.0) -> str:
+    """At vcm until start_ms, then at level until change_ms, then at vcm again."""
+    return f"pwl(0 0.6 {start_ms}m 0.6 {start_ms + 0.001}m {level} {change_ms}m {level} {change_ms + 0.001}m 0.6)"
 
 
 def settle_deck(nodes: dict) -> str:
-    """Both duts at vcm, with the given sources in place of some of their nodes."""
-    lines = ["gain step settle metric", "vcm vcm 0 0.6"]
-    for dut in (0, 1):
-        for node in ("op", "on", "sp", "sn"):
-            name = f"{node}{dut}"
+    """Both runs at vcm, with the given sources in place of some of their nodes.
+
+    Nodes ending in 0 belong to the run with phi held and those ending in 1 to
+    the run without; hold picks one set onto the nets that the bench reads.
+    """
+    lines = [
+        "gain step settle metric",
+        ".param power=1 start=0 n1=0.9 cm=0.7 tail=0.5 ctail=0.5 hold=1",
+        "vcm vcm 0 0.6",
+    ]
+    lines += [f"v{node} {node} 0 0.5" for node in ("rn1", "rcm", "rtail", "rct")]
+    for net, node in (("outp", "op"), ("outn", "on"), ("sp", "sp"), ("sn", "sn")):
+        for index in (0, 1):
+            name = f"{node}{index}"
             lines.append(f"v{name} {name} 0 {nodes.get(name, '0.6')}")
+        lines.append(f"b{net} {net} 0 v = hold * v({node}0) + (1 - hold) * v({node}1)")
     return "\n".join(lines) + "\n" + control("ota_gain_step")
 
 
@@ -328,8 +376,8 @@ def settle(tmp_path, nodes: dict) -> dict:
 
 
 def test_settle_on_virtual_ground_error(tmp_path):
-    # 30 mV of common mode on both virtual grounds until 4 ms, then 10 mV
-    ground = waveform(0.63, 0.61, 4.0)
+    # 30 mV of common mode on both virtual grounds after the step until 4 ms, then 10 mV
+    ground = "pwl(0 0.6 3m 0.6 3.001m 0.63 4m 0.63 4.001m 0.61)"
     figures = settle(tmp_path, {"sp0": ground, "sn0": ground})
     assert figures["settle_ms"] == pytest.approx(1.0, abs=0.01)
     assert figures["settle_unheld_ms"] == 0
@@ -344,17 +392,94 @@ def test_settle_just_inside_and_just_past_the_limit(tmp_path):
 
 @pytest.mark.parametrize("output_ms, ground_ms", [(5.0, 4.0), (4.0, 5.0)])
 def test_settle_takes_the_latest_of_the_conditions(tmp_path, output_ms, ground_ms):
-    ground = waveform(0.65, 0.6, ground_ms)
-    figures = settle(tmp_path, {"on1": waveform(0.55, 0.6, output_ms), "sp1": ground, "sn1": ground})
+    ground = waveform(0.65, ground_ms)
+    figures = settle(tmp_path, {"on1": waveform(0.55, output_ms), "sp1": ground, "sn1": ground})
     assert figures["settle_unheld_ms"] == pytest.approx(2.0, abs=0.01)
 
 
-def test_settle_before_the_step_is_ignored(tmp_path):
-    figures = settle(tmp_path, {"op0": waveform(0.8, 0.6, 2.0)})
-    assert figures["settle_ms"] == 0
+@pytest.mark.parametrize("level, expected", [(0.619, 0), (0.621, 15)])
+def test_settle_needs_a_settled_start(tmp_path, level, expected):
+    # an output off vcm until 2 ms, before the step at 3 ms, as from a start away from its solution
+    start = f"pwl(0 {level} 2m {level} 2.001m 0.6)"
+    assert settle(tmp_path, {"op0": start})["settle_ms"] == expected
 
 
 def test_settle_without_a_node_fails(tmp_path):
     deck = settle_deck({}).replace("vsn1 sn1 0 0.6\n", "")
     with pytest.raises(SpiceError):
         run(deck, tmp_path / "missing")
+
+
+# an input that no operating point can hold: a current into a capacitor alone
+SINGULAR = TWO_POLE.replace("isupply vdd vss 300n\n", "isupply vdd vss 300n\nistuck vss stuck 1n\ncstuck stuck vss 1p\n")
+
+
+def test_failed_operating_point_fails_every_figure(tmp_path):
+    with pytest.raises(SpiceError, match="operating point"):
+        run(bench("ota", SINGULAR, gain=1e4, pole1=10, pole2=150e3), tmp_path / "ota")
+    assert printed(tmp_path / "ota", "idd_na") == [1e6]
+    assert printed(tmp_path / "ota", "dc_gain_db") == [-100]
+
+    folder = tmp_path / "loop"
+    with pytest.raises(SpiceError, match="operating point"):
+        run(bench("ota_loop", SINGULAR, gain=1e4, pole1=10, pole2=150e3), folder)
+    assert printed(folder, "vocm_mv") == [1000] * 5
+    assert printed(folder, "pm_codes_deg") == [-180] * 5
+    assert printed(folder, "pm_deg") == [-180]
+
+
+def two_solutions(gap_mv: float) -> str:
+    """outp held by a current with two roots gap_mv apart about 605 mV, so that
+    newton from 600 mV and from 610 mV lands on different ones; the loop
+    carries outn along, so the outputs move by twice the gap in all."""
+    low, high = 0.605 - gap_mv / 2000, 0.605 + gap_mv / 2000
+    return TWO_POLE.replace(
+        "eoutp outp vcm c vss 0.5",
+        f"bpick outp vss i = 1m * (v(outp) - {low:.6f}) * (v(outp) - {high:.6f}) - 20n",
+    )
+
+
+@pytest.mark.parametrize("gap_mv, failed", [(0.45, False), (0.55, True)])
+def test_second_solution_fails(tmp_path, gap_mv, failed):
+    folder = tmp_path / "loop"
+    run(bench("ota_loop", two_solutions(gap_mv), gain=1e4, pole1=10, pole2=150e3), folder)
+    values = printed(folder, "vocm_mv")
+    assert len(values) == 5
+    assert all(value == 1000 for value in values) == failed
+    assert all(abs(value) < 5 for value in values) == (not failed)
+
+
+def test_output_common_mode_against_offset(tmp_path):
+    # outputs 7 mV above vcm and the differential output at zero
+    offset = TWO_POLE.replace("eoutp outp vcm c vss 0.5", "vshift shifted vcm 7m\neoutp outp shifted c vss 0.5").replace(
+        "eoutn outn vcm c vss -0.5", "eoutn outn shifted c vss -0.5"
+    )
+    folder = tmp_path / "offset"
+    run(bench("ota_loop", offset, gain=1e4, pole1=10, pole2=150e3), folder)
+    assert printed(folder, "vocm_mv") == pytest.approx([7] * 5, abs=0.01)
+
+
+def test_replicas_follow_the_netlist():
+    """The benches' replicas have the sizes of the devices they stand for."""
+    sizes = {}
+    for line in (ROOT / "blocks" / "pga" / "pga_ota.spice").read_text().splitlines():
+        parts = line.split()
+        if parts and parts[0] in ("xm9", "xm7", "xm5p") or line.startswith("xm1_"):
+            values = dict(part.split("=") for part in parts[6:])
+            sizes.setdefault(re.sub(r"_\d+$", "", parts[0]), []).append(values)
+    width = lambda text: float(text.rstrip("u"))
+    expected = {
+        "xrn1": sizes["xm9"][0],
+        "xrcm": sizes["xm7"][0],
+        "xrct": sizes["xm5p"][0],
+        "xrtail": {
+            "w": f"{sum(width(unit['w']) for unit in sizes['xm1']):g}u",
+            "l": sizes["xm1"][0]["l"],
+            "ng": str(sum(int(unit["ng"]) for unit in sizes["xm1"])),
+        },
+    }
+    for name in ("ota", "ota_loop", "ota_cmstep", "ota_gain_step"):
+        for line in (ROOT / "benches" / "pga" / f"{name}.sp").read_text().splitlines():
+            parts = line.split()
+            if parts and parts[0] in expected:
+                assert dict(part.split("=") for part in parts[6:]) == expected[parts[0]], (name, parts[0])

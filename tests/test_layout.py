@@ -74,6 +74,9 @@ def test_transistors_follow_the_netlist():
     devices = pga_ota.transistors(ROOT)
     assert devices["xm1"] == ("inn", "n1p", "tail", 16)
     assert devices["xm7"][:2] == ("cmfb", "cmfb")
+    assert devices["xm5p"] == ("outp", "cmfb", "ctailp", 2)
+    assert devices["xm6n"] == ("vcm", "cmo", "ctailn", 2)
+    assert devices["xmctailn"] == ("ibias", "ctailn", "vss", 3)
     assert set(devices) == set(pga_ota.GROUPS)
 
 

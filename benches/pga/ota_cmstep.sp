@@ -16,49 +16,111 @@ rip rip src 1.105meg
 rin rin src 1.105meg
 cloadp outp 0 1p
 cloadn outn 0 1p
-iloadp outp 0 20n
-iloadn outn 0 20n
+iloadp outp 0 {20n * power}
+iloadn outn 0 {20n * power}
 .ends
 
-vdd vdd 0 {vdd}
-vcm vcm 0 pwl(0 0.6 100u 0.6 101u 0.62)
-vsrc src 0 0.6
-ibias0 vdd ib0 10n
-ibias1 vdd ib1 10n
-ibias2 vdd ib2 10n
-ibias3 vdd ib3 10n
-ibias4 vdd ib4 10n
-x0 vdd 0 sp0 sn0 op0 on0 vcm cms0 ib0 pga_ota
-x1 vdd 0 sp1 sn1 op1 on1 vcm cms1 ib1 pga_ota
-x2 vdd 0 sp2 sn2 op2 on2 vcm cms2 ib2 pga_ota
-x3 vdd 0 sp3 sn3 op3 on3 vcm cms3 ib3 pga_ota
-x4 vdd 0 sp4 sn4 op4 on4 vcm cms4 ib4 pga_ota
-xn0 sp0 sn0 op0 on0 src network ci=16p cf=4p
-xn1 sp1 sn1 op1 on1 src network ci=16p cf=8p
-xn2 sp2 sn2 op2 on2 src network ci=8p cf=8p
-xn3 sp3 sn3 op3 on3 src network ci=8p cf=16p
-xn4 sp4 sn4 op4 on4 src network ci=4p cf=16p
+* codes 0 (12 dB) to 4 (-12 dB), one at a time by alterparam, so that each
+* operating point holds one amplifier
+.param code=0
+.param ci={code < 2 ? 16p : (code < 4 ? 8p : 4p)}
+.param cf={code < 1 ? 4p : (code < 3 ? 8p : 16p)}
 
-* the pseudo-resistors leave the sensed common mode at teraohms when cold, so
-* the operating point is started near its solution
-.nodeset v(op0)=0.6 v(on0)=0.6 v(sp0)=0.6 v(sn0)=0.6 v(cms0)=0.6
-.nodeset v(op1)=0.6 v(on1)=0.6 v(sp1)=0.6 v(sn1)=0.6 v(cms1)=0.6
-.nodeset v(op2)=0.6 v(on2)=0.6 v(sp2)=0.6 v(sn2)=0.6 v(cms2)=0.6
-.nodeset v(op3)=0.6 v(on3)=0.6 v(sp3)=0.6 v(sn3)=0.6 v(cms3)=0.6
-.nodeset v(op4)=0.6 v(on4)=0.6 v(sp4)=0.6 v(sn4)=0.6 v(cms4)=0.6
+x0 vdd 0 sp sn outp outn vcm ib pga_ota
+xn sp sn outp outn src network ci={ci} cf={cf}
+vdd vdd 0 {vdd * power}
+vcm vcm 0 pwl(0 {0.6 * power} 100u {0.6 * power} 101u {0.62 * power})
+vsrc src 0 {0.6 * power}
+ibias vdd ib {10n * power}
+
+* replicas of the second stage, the load diode, one side of the input pair and
+* one cmfb sense device at their currents, whose levels start newton's
+* iterations on the amplifier
+vrep vrep 0 {vdd}
+vrepcm repcm 0 0.6
+xrn1 rn1 rn1 vrep vrep sg13_lv_pmos w=12u l=4u ng=3
+irn1 rn1 0 80n
+xrcm rcm rcm vrep vrep sg13_lv_pmos w=0.5u l=16u ng=1
+ircm rcm 0 30n
+xrtail vrep repcm rtail 0 sg13_lv_nmos w=64u l=4u ng=16
+irtail rtail 0 60n
+xrct vrep repcm rct 0 sg13_lv_nmos w=0.6u l=16u ng=2
+irct rct 0 15n
+
+.param power=1 start=0 n1={vdd - 0.3} cm={vdd - 0.47} tail=0.5 ctail=0.5
+.nodeset v(rn1)={n1} v(rcm)={cm} v(rtail)={tail} v(rct)={ctail}
+.nodeset v(outp)={power * (0.6 + start)} v(outn)={power * (0.6 + start)} v(sp)={power * (0.6 + start)} v(sn)={power * (0.6 + start)}
+.nodeset v(x0.n1p)={power * (n1 + start)} v(x0.n1n)={power * (n1 + start)} v(x0.cmfb)={power * (cm + start)} v(x0.cmo)={power * (cm + start)}
+.nodeset v(x0.tail)={power * (tail + start)} v(x0.ctailp)={power * (ctail + start)} v(x0.ctailn)={power * (ctail + start)}
+.options reltol=1e-4
 
 .control
-tran 0.2u 500u 0 0.5u
+* no transient operating point: one that newton iterations, gmin stepping
+* and source stepping cannot reach fails instead of taking the end of a
+* short transient, whose slow nodes may still be moving
+optran 1 1 1 0 0 0
 
-* codes 0 (12 dB) to 4 (-12 dB); overshoot over the settled step
+* counters and flags live in the const plot, which every later plot sees
+let moved = 1
 let code = 0
+
+* replica levels with the amplifier, its sources and its nodesets at 0 V
+alterparam power = 0
+reset
+op
+let level = v(rn1)
+alterparam n1 = $&level
+let level = v(rcm)
+alterparam cm = $&level
+let level = v(rtail)
+alterparam tail = $&level
+let level = v(rct)
+alterparam ctail = $&level
+alterparam power = 1
+
+* overshoot over the settled step. A common mode that moves by more than 1 %
+* of the step before it, or that settles more than 10 % off the step after
+* it, reads 1000 %, and so does a failed or moving operating point
 while code < 5
-  let ocm = (v(op{$&code}) + v(on{$&code})) / 2
-  meas tran before find ocm at=99u
-  meas tran after find ocm at=499u
-  meas tran peak max ocm from=101u to=499u
-  let overshoot_pct = 100 * (peak - after) / (after - before)
+  alterparam code = $&code
+
+  * a second start 10 mV higher must reach the same solution within 1 mV at
+  * the outputs, so that a node left at its nodeset or a second solution fails
+  setplot const
+  let moved = 1
+  alterparam start = 0.01
+  reset
+  op
+  if length(v(outp)) gt 0
+    let first = v(outp)
+    set firstp = "$&first"
+    let first = v(outn)
+    set firstn = "$&first"
+    alterparam start = 0
+    reset
+    op
+    if length(v(outp)) gt 0
+      let moved = abs(v(outp) - $firstp) + abs(v(outn) - $firstn)
+    end
+  end
+
+  if moved lt 1m
+    tran 0.2u 500u 0 0.5u
+    let overshoot_pct = 1000
+    let ocm = (v(outp) + v(outn)) / 2
+    meas tran before find ocm at=99u
+    meas tran after find ocm at=499u
+    meas tran peak max ocm from=101u to=499u
+    meas tran low min ocm from=0 to=99u
+    meas tran high max ocm from=0 to=99u
+    if high - low le 0.2m and abs(after - before - 20m) le 2m
+      let overshoot_pct = 100 * (peak - after) / (after - before)
+    end
+  else
+    let overshoot_pct = 1000
+  end
   echo "overshoot_pct = $&overshoot_pct"
+  setplot const
   let code = code + 1
 end
 .endc

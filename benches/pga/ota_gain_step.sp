@@ -36,56 +36,121 @@ s3i c3 vg small 0 switch
 s3a b3 0 large 0 switch
 s3b c3 0 large 0 switch
 cload out 0 1p
-iload out 0 20n
+iload out 0 {20n * power}
 .ends
 
-vdd vdd 0 {vdd}
-vcm vcm 0 0.6
-vsrc src 0 0.6
+vdd vdd 0 {vdd * power}
+vcm vcm 0 {0.6 * power}
+vsrc src 0 {0.6 * power}
+ibias vdd ib {10n * power}
 
-* code 4 (-12 dB) until 3 ms, then code 0 (12 dB)
+* code 4 (-12 dB) until 3 ms, then code 0 (12 dB), with phi held for 0.5 ms
+* after the step in the first run and not held in the second, by alterparam,
+* so that each operating point holds one amplifier
+.param hold=1
 vlarge large 0 pwl(0 0 3m 0 3.001m 1)
 vsmall small 0 pwl(0 1 3m 1 3.001m 0)
-vheld held 0 pwl(0 0 3m 0 3.001m 1 3.5m 1 3.501m 0)
-vnever never 0 0
+vheld held 0 pwl(0 0 3m 0 3.001m {hold} 3.5m {hold} 3.501m 0)
 
-* dut 0 has phi held for 0.5 ms after the code step, dut 1 does not
-ibias0 vdd ib0 10n
-ibias1 vdd ib1 10n
-x0 vdd 0 sp0 sn0 op0 on0 vcm cms0 ib0 pga_ota
-x1 vdd 0 sp1 sn1 op1 on1 vcm cms1 ib1 pga_ota
-xp0 sp0 on0 src small large held half
-xn0 sn0 op0 src small large held half
-xp1 sp1 on1 src small large never half
-xn1 sn1 op1 src small large never half
+x0 vdd 0 sp sn outp outn vcm ib pga_ota
+xp sp outn src small large held half
+xn sn outp src small large held half
 
-* the pseudo-resistors leave the sensed common mode at teraohms when cold, so
-* the operating point is started near its solution
-.nodeset v(op0)=0.6 v(on0)=0.6 v(sp0)=0.6 v(sn0)=0.6 v(cms0)=0.6
-.nodeset v(op1)=0.6 v(on1)=0.6 v(sp1)=0.6 v(sn1)=0.6 v(cms1)=0.6
+* replicas of the second stage, the load diode, one side of the input pair and
+* one cmfb sense device at their currents, whose levels start newton's
+* iterations on the amplifier
+vrep vrep 0 {vdd}
+vrepcm repcm 0 0.6
+xrn1 rn1 rn1 vrep vrep sg13_lv_pmos w=12u l=4u ng=3
+irn1 rn1 0 80n
+xrcm rcm rcm vrep vrep sg13_lv_pmos w=0.5u l=16u ng=1
+ircm rcm 0 30n
+xrtail vrep repcm rtail 0 sg13_lv_nmos w=64u l=4u ng=16
+irtail rtail 0 60n
+xrct vrep repcm rct 0 sg13_lv_nmos w=0.6u l=16u ng=2
+irct rct 0 15n
+
+.param power=1 start=0 n1={vdd - 0.3} cm={vdd - 0.47} tail=0.5 ctail=0.5
+.nodeset v(rn1)={n1} v(rcm)={cm} v(rtail)={tail} v(rct)={ctail}
+.nodeset v(outp)={power * (0.6 + start)} v(outn)={power * (0.6 + start)} v(sp)={power * (0.6 + start)} v(sn)={power * (0.6 + start)}
+.nodeset v(x0.n1p)={power * (n1 + start)} v(x0.n1n)={power * (n1 + start)} v(x0.cmfb)={power * (cm + start)} v(x0.cmo)={power * (cm + start)}
+.nodeset v(x0.tail)={power * (tail + start)} v(x0.ctailp)={power * (ctail + start)} v(x0.ctailn)={power * (ctail + start)}
+.options reltol=1e-4
 
 .control
-tran 2u 18m 0 5u
+* no transient operating point: one that newton iterations, gmin stepping
+* and source stepping cannot reach fails instead of taking the end of a
+* short transient, whose slow nodes may still be moving
+optran 1 1 1 0 0 0
+
+* counters and flags live in the const plot, which every later plot sees
+let moved = 1
+let hold = 1
+
+* replica levels with the amplifier, its sources and its nodesets at 0 V
+alterparam power = 0
+reset
+op
+let level = v(rn1)
+alterparam n1 = $&level
+let level = v(rcm)
+alterparam cm = $&level
+let level = v(rtail)
+alterparam tail = $&level
+let level = v(rct)
+alterparam ctail = $&level
+alterparam power = 1
 
 * settled once both outputs lie within 20 mV of vcm, the differential output
 * within 20 mV of zero and the virtual grounds' common mode within 20 mV of
-* vcm, until the end of the run; a run that ends unsettled reads 15 ms
-let dut = 0
-while dut < 2
-  let error = abs(v(op{$&dut}) - v(vcm))
-  let error = error + (abs(v(on{$&dut}) - v(vcm)) - error) * (abs(v(on{$&dut}) - v(vcm)) gt error)
-  let error = error + (abs(v(op{$&dut}) - v(on{$&dut})) - error) * (abs(v(op{$&dut}) - v(on{$&dut})) gt error)
-  let ground = abs((v(sp{$&dut}) + v(sn{$&dut})) / 2 - v(vcm))
-  let error = error + (ground - error) * (ground gt error)
-  let unsettled = (error gt 0.02) * (time gt 3m)
-  let last = vecmax(unsettled * time)
-  let settle = 1000 * (last - 3m) * (last gt 0)
-  if dut = 0
+* vcm, until the end of the run; a run that ends unsettled reads 15 ms, and
+* so does one that was not settled before the step or whose operating point
+* failed or moved
+while hold ge 0
+  alterparam hold = $&hold
+
+  * a second start 10 mV higher must reach the same solution within 1 mV at
+  * the outputs, so that a node left at its nodeset or a second solution fails
+  setplot const
+  let moved = 1
+  alterparam start = 0.01
+  reset
+  op
+  if length(v(outp)) gt 0
+    let first = v(outp)
+    set firstp = "$&first"
+    let first = v(outn)
+    set firstn = "$&first"
+    alterparam start = 0
+    reset
+    op
+    if length(v(outp)) gt 0
+      let moved = abs(v(outp) - $firstp) + abs(v(outn) - $firstn)
+    end
+  end
+
+  let settle = 15
+  if moved lt 1m
+    tran 2u 18m 0 5u
+    let error = abs(v(outp) - v(vcm))
+    let error = error + (abs(v(outn) - v(vcm)) - error) * (abs(v(outn) - v(vcm)) gt error)
+    let error = error + (abs(v(outp) - v(outn)) - error) * (abs(v(outp) - v(outn)) gt error)
+    let ground = abs((v(sp) + v(sn)) / 2 - v(vcm))
+    let error = error + (ground - error) * (ground gt error)
+    let unsettled = (error gt 0.02) * (time gt 3m)
+    let last = vecmax(unsettled * time)
+    let settle = 1000 * (last - 3m) * (last gt 0)
+    if vecmax((error gt 0.02) * (time le 3m)) gt 0
+      let settle = 15
+    end
+  end
+  if hold = 1
     echo "settle_ms = $&settle"
   else
     echo "settle_unheld_ms = $&settle"
   end
-  let dut = dut + 1
+  setplot const
+  let hold = hold - 1
 end
 .endc
 .end

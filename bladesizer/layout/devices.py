@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass, field
 
 import klayout.db as db
@@ -158,9 +159,15 @@ def mos(layout: db.Layout, kind: str, finger_um: float, length_um: float, finger
     half_pad = via // 2 + rule("V1_c1")
     half_rail = nm(style["drain_rail_um"]) // 2
     drain = draw(cell, "metal2", db.Box(activ.left, middle - half_rail, activ.right, middle + half_rail))
+    # the strip of a narrow finger hides under its pad, so the pad grows along the strip to the Metal1 area
+    half_height = half_pad
+    x = strips[1].center().x
+    pad = db.Region(db.Box(x - half_pad, middle - half_pad, x + half_pad, middle + half_pad))
+    if (pad + db.Region(strips[1])).merged().area() < area("M1_d"):
+        half_height = on_grid(math.ceil(area("M1_d") / (4 * half_pad)))
     for strip in strips[1::2]:
         x = strip.center().x
-        draw(cell, "metal1", db.Box(x - half_pad, middle - half_pad, x + half_pad, middle + half_pad))
+        draw(cell, "metal1", db.Box(x - half_pad, middle - half_height, x + half_pad, middle + half_height))
         draw(cell, "via1", db.Box(x - via // 2, middle - via // 2, x + via // 2, middle + via // 2))
 
     pins = {"gate": ("metal1", gate), "source": ("metal1", source), "drain": ("metal2", drain), "activ": ("activ", activ)}

@@ -5,7 +5,7 @@ import klayout.db as db
 
 from ..kit import KitError
 from ..netlist import design, parse_subcircuit, render
-from .devices import draw, label, mim, mos, pad_size, rhigh_string, wire
+from .devices import draw, label, mim, mos, pad_size, rhigh_string, shapes, wire
 from .place import Placed, Slot, grid, place_at
 from .route import Lanes, stack, trunk
 from .tech import nm, new_layout, rule
@@ -14,31 +14,23 @@ CELL = "pga_ota"
 
 # the block each transistor is drawn in; its nets and fingers come from the netlist
 GROUPS = {
-    "xmref": "sink", "xmtail": "sink", "xmsinkp": "sink", "xmsinkn": "sink", "xmctail": "sink",
+    "xmref": "sink", "xmtail": "sink", "xmsinkp": "sink", "xmsinkn": "sink", "xmctailp": "sink", "xmctailn": "sink",
     "xm1": "pair", "xm2": "pair",
     "xm3": "load", "xm4": "load", "xm7": "load", "xm8": "load",
     "xm9": "second", "xm10": "second",
-    "xm5": "cmfb_pair", "xm6": "cmfb_pair",
-    "xmpr1": "pseudo", "xmpr2": "pseudo", "xmpr3": "pseudo", "xmpr4": "pseudo",
+    "xm5p": "cmfb_pair", "xm6p": "cmfb_pair", "xm5n": "cmfb_pair", "xm6n": "cmfb_pair",
 }
-
-# pseudo-resistor wells from left to right, each tied to its own net
-WELLS = (
-    ("outn", ["xmpr3"], {"top": [["midn"]]}),
-    ("cms", ["xmpr4", "xmpr2"], {"top": [["midn"]], "bottom": [["midp"]]}),
-    ("outp", ["xmpr1"], {"bottom": [["midp"]]}),
-)
 
 # bus tracks beside each block, nearest the ring first
 BUSES = {
-    "sink": {"top": [["tail"], ["outn", "ctail", "outp"]], "bottom": [["ibias"]]},
-    "cmfb_pair": {"top": [["cmfb"], ["cmo"]], "bottom": [["cms"], ["vcm"]]},
+    "sink": {"top": [["tail"], ["outn", "outp"], ["ctailn", "ctailp"]], "bottom": [["ibias"]]},
+    "cmfb_pair": {"top": [["cmfb"], ["cmo"]], "bottom": [["outn", "outp"], ["vcm"]]},
     "pair": {"top": [["n1p"], ["n1n"]], "bottom": [["inn"], ["inp"]]},
     "load": {"bottom": [["outn", "outp"], ["n1p"], ["cmfb"], ["cmo"], ["n1n"]]},
 }
 
 # nets of the left half and their mirror images
-HALVES = {"n1": ("n1p", "n1n"), "out": ("outn", "outp"), "mid": ("midn", "midp")}
+HALVES = {"n1": ("n1p", "n1n"), "out": ("outn", "outp"), "ctail": ("ctailn", "ctailp")}
 
 
 class _Layout(dict):
@@ -123,6 +115,13 @@ def _lanes(placed: Placed) -> list[int]:
     return [(placed.trans * db.Point(x, 0)).x for x in placed.part.lanes]
 
 
+def _crossing(placed: Placed, ys: list[int]) -> list[int]:
+    """The Metal3 lanes of a placed block that pass a via stack at any of the heights ys."""
+    margin = pad_size("metal2", "metal4") // 2
+    boxes = [box.transformed(placed.trans) for box in shapes(placed.part.cell, "metal3")]
+    return [box.center().x for box in boxes if any(box.bottom - margin < y < box.top + margin for y in ys)]
+
+
 def _side_of(box: db.Box, side: str, width: int) -> db.Box:
     """The strip of a ring's outer box on one side."""
     return {
@@ -161,19 +160,15 @@ def _devices(layout: db.Layout, values: dict, devices: dict, style: dict) -> tup
     units = Units(layout, groups, devices, style)
     grids = {
         "sink": grid(layout, "sink", units.slots(_table(plans, "sink")), "ptap", "vss", BUSES["sink"], style),
-        "cmfb": grid(layout, "cmfb_pair", units.slots(_table(plans, "cmfb_pair"), "cmfb_pair"), "ptap", "vss", BUSES["cmfb_pair"], style, tap_columns=False),
+        "cmfb": grid(layout, "cmfb_pair", units.slots(_table(plans, "cmfb_pair"), "cmfb_pair"), "ptap", "vss", BUSES["cmfb_pair"], style, tap_columns=False, flips=[False, True]),
         "pair": grid(layout, "pair", units.slots(_table(plans, "pair"), "pair"), "ptap", "vss", BUSES["pair"], style, tap_columns=False, flips=[False, True]),
         "load": grid(layout, "load", units.slots(_table(plans, "load")), "ntap", "vdd", BUSES["load"], style),
     }
-    for net, names, buses in WELLS:
-        row = [Slot(name, units.get("pseudo", devices[name][3], True), *devices[name][:3]) for name in names]
-        grids[f"well_{net}"] = grid(layout, f"well_{net}", [row], "ntap", net, buses, style, tap_columns=False)
 
     reach = nm(style["landing_reach_um"])
     nulling = _table(values, "nulling")
     parts = {
         "miller": mim(layout, _table(values, "miller", "side_um"), reach),
-        "sense": mim(layout, _table(values, "sense", "side_um"), reach),
         "string": rhigh_string(layout, nulling["width_um"], nulling["length_um"], nulling["segments"], nm(style["resistor_pitch_um"])),
     }
     return grids, parts
@@ -181,34 +176,15 @@ def _devices(layout: db.Layout, values: dict, devices: dict, style: dict) -> tup
 
 def _place(top: db.Cell, grids: dict, parts: dict, style: dict) -> dict:
     gap = nm(style["block_gap_um"])
-    well_gap = nm(style["well_gap_um"])
-    wells = [grids[f"well_{net}"] for net, _, _ in WELLS]
     placed = {}
 
-    # central column, bottom up: a row of wells, then sinks, cmfb pair, input pair and loads
-    sense_box = parts["sense"].cell.bbox()
-    bottom_row = max([sense_box.height()] + [well.part.cell.bbox().height() for well in wells])
-    y = bottom_row + gap
+    # central column, bottom up: sinks, cmfb pairs, input pair and loads
+    y = 0
     for name in ("sink", "cmfb", "pair", "load"):
         box = grids[name].part.cell.bbox()
         placed[name] = place_at(top, grids[name].part, -box.width() // 2, y)
         y += box.height() + gap
     column = [placed[name].bbox for name in ("sink", "cmfb", "pair", "load")]
-
-    # wells with their rings level, the right half mirrored, and a sense capacitor at each end
-    rings = [well.part.pins["ring"][1] for well in wells]
-    ring_bottom = (bottom_row - max(ring.height() for ring in rings)) // 2
-    x = -(sum(well.part.cell.bbox().width() for well in wells) + well_gap * (len(wells) - 1)) // 2
-    for index, ((net, _, _), well, ring_box) in enumerate(zip(WELLS, wells, rings)):
-        box = well.part.cell.bbox()
-        placed[f"well_{net}"] = place_at(top, well.part, x, ring_bottom - (ring_box.bottom - box.bottom), mirror=2 * index > len(wells) - 1)
-        x += box.width() + well_gap
-    first, last = placed[f"well_{WELLS[0][0]}"].bbox, placed[f"well_{WELLS[-1][0]}"].bbox
-    sense_y = (bottom_row - sense_box.height()) // 2
-    placed["sense"] = (
-        place_at(top, parts["sense"], first.left - well_gap - sense_box.width(), sense_y),
-        place_at(top, parts["sense"], last.right + well_gap, sense_y, mirror=True),
-    )
 
     # nulling strings beside the column, heads up and level with the middle of the n1 trunks
     head_y = (placed["pair"].pin("bus:n1p").center().y + placed["load"].pin("bus:n1p").center().y) // 2
@@ -245,7 +221,6 @@ def _tie_rings(top: db.Cell, placed: dict, style: dict) -> None:
 
 def _wire(top: db.Cell, placed: dict, style: dict) -> None:
     width = nm(style["wire_um"])
-    tap_width = nm(style["tap_um"])
     trunk_width = nm(style["trunk_um"])
     tracks = Lanes(nm(style["trunk_pitch_um"]))
 
@@ -255,9 +230,9 @@ def _wire(top: db.Cell, placed: dict, style: dict) -> None:
     buses = [placed[name].pin(key) for name, item in placed.items() if isinstance(item, Placed) for key in item.part.pins if key.startswith("bus:")]
     space = rule("Mn_b")
 
-    def run(near, ends, avoid, down_to=None):
-        """A Metal4 trunk through ends on the free track nearest to near, optionally running on down."""
-        ys = [box.center().y for _, box in ends] + ([down_to] if down_to is not None else [])
+    def run(near, ends, avoid):
+        """A Metal4 trunk through ends on the free track nearest to near."""
+        ys = [box.center().y for _, box in ends]
         fixed = [box for metal, box in ends if metal == "metal1"]
         half = pad_size("metal1", "metal4") // 2
         within = (max(box.left for box in fixed) + half, min(box.right for box in fixed) - half) if fixed else None
@@ -268,66 +243,47 @@ def _wire(top: db.Cell, placed: dict, style: dict) -> None:
                 raise ValueError(f"a bus at y={box.center().y * 0.001:.2f} um would run into another on its way to x={x * 0.001:.2f} um")
         tracks.take(x, min(ys), max(ys))
         trunk(top, "metal4", x, ends, trunk_width)
-        if down_to is not None:
-            wire(top, "metal4", db.Point(x, min(ys)), db.Point(x, max(ys)), trunk_width)
         return x
 
-    # tails, and the cmfb pair's drains up to the loads
+    # tails, and the cmfb pairs' drains up to the loads
     tail = placed["pair"].pin("rail:tail")
-    ctail = placed["cmfb"].pin("rail:ctail")
     beside = placed["cmfb"].bbox.width() // 2 + nm(style["block_gap_um"])
     for sign in (-1, 1):
         run(sign * beside, [("metal2", placed["sink"].pin("bus:tail")), ("metal1", tail)], lanes("sink", "pair"))
-    run(ctail.center().x, [("metal2", placed["sink"].pin("bus:ctail")), ("metal1", ctail)], lanes("sink", "cmfb"))
+    # clear only the cmfb lanes that pass a via stack, because no track between them clears them all
     for net in ("cmfb", "cmo"):
         bus = placed["cmfb"].pin(f"bus:{net}")
-        run(bus.center().x, [("metal2", bus), ("metal2", placed["load"].pin(f"bus:{net}"))], lanes("cmfb", "load"))
-
-    # cms from the cmfb pair down through its well to the line between the sense landings
-    well = placed["well_cms"]
-    landings = [sense.pin("top") for sense in placed["sense"]]
-    line_y = landings[0].center().y
-    ring = _side_of(well.pin("ring"), "bottom", tap_width)
-    run(ring.center().x, [("metal2", placed["cmfb"].pin("bus:cms")), ("metal1", ring)], lanes("cmfb") + _lanes(well), line_y)
-    # the Via4 sits off the TopVia1 in the middle of each landing
-    offset = pad_size("metal5", "topmetal1") // 4
-    ends = [db.Point(landings[0].center().x + offset, line_y), db.Point(landings[1].center().x - offset, line_y)]
-    for point in ends:
-        stack(top, "metal4", "metal5", point)
-    wire(top, "metal4", ends[0], ends[1], trunk_width)
+        avoid = lanes("load") + _crossing(placed["cmfb"], [bus.center().y])
+        run(bus.center().x, [("metal2", bus), ("metal2", placed["load"].pin(f"bus:{net}"))], avoid)
 
     # the two halves, the right one mirroring the trunks of the left where it can
     left = {}
     for index, sign in enumerate((-1, 1)):
-        n1, out, mid = (HALVES[key][index] for key in ("n1", "out", "mid"))
-        miller, string, sense = placed["miller"][index], placed["string"][index], placed["sense"][index]
-        well = placed[f"well_{out}"]
+        n1, out, ctail = (HALVES[key][index] for key in ("n1", "out", "ctail"))
+        miller, string = placed["miller"][index], placed["string"][index]
 
-        # output: sinks up to the second stage, over to the miller plate and down to the sense plate
+        # cmfb tail: its sink up to the rail of its sense pair
+        rail = placed["cmfb"].pin(f"rail:{ctail}")
+        near = rail.center().x if sign < 0 else -left["ctail"]
+        avoid = lanes("sink") + _crossing(placed["cmfb"], [rail.center().y])
+        ctail_x = run(near, [("metal2", placed["sink"].pin(f"bus:{ctail}")), ("metal1", rail)], avoid)
+
+        # output: sinks up past the cmfb gates to the second stage, and over to the miller plate
         sink_bus = placed["sink"].pin(f"bus:{out}")
-        sense_plate = sense.pin("bottom")
-        ear_y = sense_plate.top + pad_size("metal4", "metal5")
         near = sink_bus.center().x if sign < 0 else -left["out"]
-        out_x = run(near, [("metal2", sink_bus), ("metal2", placed["load"].pin(f"bus:{out}"))], lanes("sink", "load"), ear_y)
-        ear_x = min(max(out_x, sense_plate.left + width), sense_plate.right - width)
-        wire(top, "metal4", db.Point(out_x, ear_y), db.Point(ear_x, ear_y), trunk_width)
-        stack(top, "metal4", "metal5", db.Point(ear_x, ear_y))
-        wire(top, "metal5", db.Point(ear_x, sense_plate.top - width), db.Point(ear_x, ear_y), trunk_width)
+        sense_bus = placed["cmfb"].pin(f"bus:{out}")
+        ends = [("metal2", sink_bus), ("metal2", sense_bus), ("metal2", placed["load"].pin(f"bus:{out}"))]
+        out_x = run(near, ends, lanes("sink", "load") + _crossing(placed["cmfb"], [sense_bus.center().y]))
 
         plate, landing = miller.pin("bottom"), miller.pin("top")
         y_out = sink_bus.center().y
         if not plate.bottom < y_out < plate.top:
             raise KitError(f"{CELL}: the {out} bus misses the miller plate")
-        via = db.Point(landing.center().x, y_out)
+        # the run out to the plate is in Metal5, because the tail trunk may stand between it and the miller in Metal4
+        via = db.Point(out_x, y_out)
         stack(top, "metal4", "metal5", via)
-        wire(top, "metal4", db.Point(out_x, y_out), via, trunk_width)
         edge = plate.right if sign < 0 else plate.left
         wire(top, "metal5", db.Point(edge + sign * width, y_out), via, trunk_width)
-
-        side = _side_of(well.pin("ring"), "left" if sign < 0 else "right", tap_width)
-        stack(top, "metal1", "metal5", side.center())
-        edge = sense_plate.right if sign < 0 else sense_plate.left
-        wire(top, "metal5", db.Point(edge + sign * width, side.center().y), side.center(), trunk_width)
 
         # first stage: input pair up to the loads, over to the string and through it to the landing
         bus = placed["pair"].pin(f"bus:{n1}")
@@ -339,14 +295,11 @@ def _wire(top: db.Cell, placed: dict, style: dict) -> None:
         wire(top, "metal5", db.Point(n1_x, start.center().y), start.center(), trunk_width)
         stack(top, "metal1", "metal5", end.center())
         wire(top, "metal5", end.center(), landing.center(), trunk_width)
-        left.update(out=out_x, n1=n1_x)
-
-        # pseudo-resistor middles
-        wire(top, "metal2", well.pin(f"bus:{mid}").center(), placed["well_cms"].pin(f"bus:{mid}").center(), width)
+        left.update(ctail=ctail_x, out=out_x, n1=n1_x)
 
 
 def _label(top: db.Cell, placed: dict, style: dict) -> None:
-    for net, block in (("ibias", "sink"), ("outp", "sink"), ("outn", "sink"), ("inp", "pair"), ("inn", "pair"), ("vcm", "cmfb"), ("cms", "cmfb")):
+    for net, block in (("ibias", "sink"), ("outp", "sink"), ("outn", "sink"), ("inp", "pair"), ("inn", "pair"), ("vcm", "cmfb")):
         label(top, net, "metal2", placed[block].pin(f"bus:{net}"))
     width = nm(style["tap_um"])
     for net, block in (("vss", "sink"), ("vdd", "load")):

@@ -3,6 +3,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from .devices import Part, draw, pad_size, ring, tap, unique_name, via_pad, wire
+from .route import reach
 from .tech import nm, rule
 
 
@@ -211,11 +212,16 @@ def _lanes(placed: dict, frame: Frame, tap_net: str, name: str, style: dict) -> 
         for net in sorted(points, key=lambda net: (-len(points[net]), net)):
             terminals = [(kind, unit.pin(kind)) for kind, unit in points[net]]
             drains = any(kind == "drain" for kind, _ in terminals)
+            # a gate via may sit anywhere over its unit, joined to the strap in Metal1,
+            # because the strap of one short finger leaves no room for a second lane
+            gates = [unit.pin("activ") for kind, unit in points[net] if kind == "gate"]
             for x in candidates:
                 # keep each Via2 off the Via1 of a drain strip
                 if drains and any(abs(x - strip) < half + width // 2 for strip in strips):
                     continue
-                if any(box.left + half > x or box.right - half < x for _, box in terminals):
+                if any(box.left + half > x or box.right - half < x for kind, box in terminals if kind == "drain"):
+                    continue
+                if any(box.left > x or box.right < x for box in gates):
                     continue
                 break
             else:
@@ -254,6 +260,8 @@ def _buses(cell: db.Cell, routes: list, buses: dict, frame: Frame, name: str, st
         ys = [box.center().y for _, box in terminals] + [bus_y[net]]
         wire(cell, "metal3", db.Point(x, min(ys)), db.Point(x, max(ys)), width)
         for kind, box in terminals:
+            if kind == "gate":
+                reach(cell, "metal1", box, x, box.height())
             via_pad(cell, "metal1" if kind == "gate" else "metal2", "metal3", db.Point(x, box.center().y))
         via_pad(cell, "metal2", "metal3", db.Point(x, bus_y[net]))
 

@@ -1,12 +1,13 @@
 * {{ generated }}
-.subckt pga_ota vdd vss inp inn outp outn vcm cms ibias
+.subckt pga_ota vdd vss inp inn outp outn vcm ibias
 
 * bias reference and current sinks
 {{ mos("xmref", "ibias ibias vss vss", sink, sink.fingers.ref) }}
 {{ mos("xmtail", "tail ibias vss vss", sink, sink.fingers.tail) }}
 {{ mos("xmsinkp", "outp ibias vss vss", sink, sink.fingers.sink) }}
 {{ mos("xmsinkn", "outn ibias vss vss", sink, sink.fingers.sink) }}
-{{ mos("xmctail", "ctail ibias vss vss", sink, sink.fingers.cmfb_tail) }}
+{{ mos("xmctailp", "ctailp ibias vss vss", sink, sink.fingers.cmfb_tail) }}
+{{ mos("xmctailn", "ctailn ibias vss vss", sink, sink.fingers.cmfb_tail) }}
 
 * input pair
 {% for unit in range(pair.units) -%}
@@ -29,17 +30,12 @@ xrzn{{ segment }} {{ "n1p" if segment == 0 else "rzn%d" % segment }} {{ "zn" if 
 xccp zp outp cap_cmim w={{ miller.side_um | um }} l={{ miller.side_um | um }}
 xccn zn outn cap_cmim w={{ miller.side_um | um }} l={{ miller.side_um | um }}
 
-* common-mode feedback
-{{ mos("xm5", "cmfb cms ctail vss", cmfb_pair, cmfb_pair.fingers) }}
-{{ mos("xm6", "cmo vcm ctail vss", cmfb_pair, cmfb_pair.fingers) }}
+* common-mode feedback: each output against vcm in a pair of its own, the
+* output sides summed into the cmfb diode that the loads mirror
+{{ mos("xm5p", "cmfb outp ctailp vss", cmfb_pair, cmfb_pair.fingers) }}
+{{ mos("xm6p", "cmo vcm ctailp vss", cmfb_pair, cmfb_pair.fingers) }}
+{{ mos("xm5n", "cmfb outn ctailn vss", cmfb_pair, cmfb_pair.fingers) }}
+{{ mos("xm6n", "cmo vcm ctailn vss", cmfb_pair, cmfb_pair.fingers) }}
 {{ mos("xm7", "cmfb cmfb vdd vdd", load, load.fingers.diode) }}
 {{ mos("xm8", "cmo cmo vdd vdd", load, load.fingers.diode) }}
-
-* output common-mode sensing, pseudo-resistors back to back and sense capacitors
-{{ mos("xmpr1", "midp midp outp outp", pseudo, pseudo.fingers) }}
-{{ mos("xmpr2", "midp midp cms cms", pseudo, pseudo.fingers) }}
-{{ mos("xmpr3", "midn midn outn outn", pseudo, pseudo.fingers) }}
-{{ mos("xmpr4", "midn midn cms cms", pseudo, pseudo.fingers) }}
-xcsp cms outp cap_cmim w={{ sense.side_um | um }} l={{ sense.side_um | um }}
-xcsn cms outn cap_cmim w={{ sense.side_um | um }} l={{ sense.side_um | um }}
 .ends pga_ota
