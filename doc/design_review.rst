@@ -67,9 +67,11 @@ First review
      - The squarer's quiescent current follows the PGA's common-mode error
        and flows into the integrator.
      - serious
-     - The PGA brings out its sensed common mode (cms), the squarer's replica
-       sits on it, and twice the replica current is subtracted before the
-       integrator.
+     - The squarer averages outp and outn in a buffer of its own, its replica
+       follows that average, and twice the replica current is subtracted
+       before the integrator. The PGA's first plan brought out a sensed common
+       mode (cms) for the replica, which the two-pair sense of F3 no longer
+       has.
      - The squarer's rows quiescent and zero_input_current, with the squarer.
    * - R7
      - The register file's read-while-write could not return the old word,
@@ -116,15 +118,15 @@ corner.
    * - 1
      - The squarer's replica draws 20 nA from cms, which is a sense node
        behind pseudo-resistors.
-     - Holds. The pseudo-resistors are of gigaohms, so 1 pA drawn from cms
-       moves the output common mode by up to 0.86 mV (ota_cms_load, fast,
-       after extraction). 20 nA across gigaohms would drive both outputs to a
-       supply rail. The squarer
-       must feed its replica from a buffer whose gate alone loads cms, and its
-       benches must drive cms through the PGA's own sensing network.
+     - Held for the first OTA, where 1 pA drawn from cms moved the output
+       common mode by up to 0.86 mV and 20 nA would have driven both outputs
+       to a rail. The two-pair sense that replaced the pseudo-resistors (F3)
+       has no node that carries the output common mode, so cms and its
+       stretch row ota_cms_load are gone. The squarer must average outp and
+       outn in a buffer of its own and take the PGA itself as the source of
+       its benches.
      - Not built yet. Listed under the squarer's quiescent and
-       zero_input_current rows. The stretch row ota_cms_load holds the OTA's
-       sensitivity.
+       zero_input_current rows.
    * - 2
      - Leakage of 1 pA on C_NL settles the noise-level tracker 320 mV off at
        the smallest beta, and a few transistor-level frames cannot show it.
@@ -138,8 +140,9 @@ corner.
        the virtual grounds, which fall to about 0.24 V and take about 10 ms to
        recover through the clocked resistor.
      - Holds. With ideal switches around the OTA, the step from code 4 to
-       code 0 settles 11.6 to 11.7 ms after the step without a hold and 0.22 ms
-       with phi held for 0.5 ms (ota_gain_step, after extraction). The
+       code 0 settles 10.2 to 11.4 ms after the step without a hold and 0.20
+       to 0.21 ms with phi held for 0.5 ms (ota_gain_step, after extraction,
+       every corner at -40, 27 and 85 C). The
        sequencer must
        hold phi closed for 0.5 ms after every gain-code change as well as after
        reset, and the PGA's startup bench must include that step.
@@ -160,9 +163,9 @@ corner.
        -6 dB code overshot most and the 12 dB code least. The CMFB pair was
        resized and the CMFB diode given more current, which moves the pole on
        the load gates above the common-mode crossover, the sense capacitors
-       were enlarged, and the OTA is compensated for the -6 dB load. The worst
-       code is now -6 dB at 10.6 % (ota_cm_overshoot, fast, after
-       extraction).
+       were enlarged, and the OTA is compensated for the -6 dB load. With the
+       two-pair sense of F3 the worst case is 16.6 % at ff 1.32 V and 85 C
+       (ota_cm_overshoot, after extraction).
      - Fixed for the OTA by the binding row ota_cm_overshoot at all five
        codes. The PGA's own cmstep bench must step all five codes and is
        listed under the cm_overshoot row.
@@ -228,6 +231,19 @@ findings below came out of it.
        about a teraohm, the operating point does not converge and the output
        common mode sits 23 to 26 mV above vcm, still moving.
      - serious
-     - Not mended yet. The sense must work at every corner and crossing, and
-       the common-mode rows must run at -40 C and 85 C.
-     - Listed under study:pga:crossings.
+     - Two NMOS pairs compare each output with vcm directly, each on a tail
+       of its own, and their output-side drains are summed in the CMFB
+       diode. No resistor and no capacitor sense the output common mode. The
+       common-mode rows run at -40, 27 and 85 C at every corner, and a binding
+       row holds the output common mode to 20 mV of vcm. The benches switch
+       off ngspice's transient operating point, solve every operating point
+       from two starts 10 mV apart and fail every figure when the outputs
+       differ by 1 mV or more, and the cmstep bench fails a common mode that
+       moves before the step.
+     - The rows ota_output_cm (at -40, 27 and 85 C), ota_output_cm_mismatch
+       (40 samples) and ota_cm_overshoot (at -40, 27 and 85 C), after
+       extraction. tests/test_benches.py: a stand-in whose operating point
+       cannot be solved, outputs with two solutions 0.9 and 1.1 mV apart,
+       a common mode that creeps by 0.19 and 0.21 mV before the step, a step
+       followed to 90.5 and 89.5 %, and an offset of 7 mV against the printed
+       figure. tests/test_netlist.py holds the sense's connections.
