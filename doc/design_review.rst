@@ -243,7 +243,8 @@ findings below came out of it.
      - The rows ota_output_cm (at -40, 27 and 85 C), ota_output_cm_mismatch
        (40 samples) and ota_cm_overshoot (at -40, 27 and 85 C), after
        extraction. tests/test_benches.py: a stand-in whose operating point
-       cannot be solved, outputs with two solutions 0.9 and 1.1 mV apart,
+       cannot be solved, outputs whose two solutions differ by 0.9 and by
+       1.1 mV,
        a common mode that creeps by 0.19 and 0.21 mV before the step, a step
        followed to 90.5 and 89.5 %, and an offset of 7 mV against the printed
        figure. tests/test_netlist.py holds the sense's connections.

@@ -107,9 +107,9 @@ sense device against 37 /V for an input device, so 2 g_m5 / g_m1 is about
 The price is a larger common-mode offset. The loop settles where the sense
 pairs deliver exactly what the load mirror asks, so a current error in the
 mirror or the tails shows at the outputs divided by g_m5. The drain of a load
-sits about 0.3 V below vdd and that of its diode about 0.47 V, and the
-resulting ratio error of a few percent leaves the outputs 2 to 6 mV above
-vcm.
+sits about 0.3 V below vdd and that of its diode about 0.47 V. A ratio error
+of a few percent from that difference would account for the 2 to 6 mV by
+which the outputs sit above vcm, though the error was not simulated apart.
 
 The second pole of the common-mode loop sits on the diode's gate, g_m7 over the
 gate capacitance of the diode and both loads, well above the crossover for the
