@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from bladesizer.kit import corners
+from bladesizer.netlist import parse_subcircuit, read_subcircuit
 from bladesizer.spice import SpiceError, corner_header, run
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -460,26 +461,23 @@ def test_output_common_mode_against_offset(tmp_path):
 
 
 def test_replicas_follow_the_netlist():
-    """The benches' replicas have the sizes of the devices they stand for."""
-    sizes = {}
-    for line in (ROOT / "blocks" / "pga" / "pga_ota.spice").read_text().splitlines():
-        parts = line.split()
-        if parts and parts[0] in ("xm9", "xm7", "xm5p") or line.startswith("xm1_"):
-            values = dict(part.split("=") for part in parts[6:])
-            sizes.setdefault(re.sub(r"_\d+$", "", parts[0]), []).append(values)
-    width = lambda text: float(text.rstrip("u"))
+    """The benches' replicas have the sizes of the devices they stand for, one side of the pair in one."""
+    devices = {device.name: device for device in read_subcircuit(ROOT / "blocks" / "pga" / "pga_ota.spice", "pga_ota").devices}
+    pair = [device for name, device in devices.items() if name.startswith("xm1_")]
+    sizes = lambda device: {key: device.param(key) for key in ("w", "l", "ng")}
     expected = {
-        "xrn1": sizes["xm9"][0],
-        "xrcm": sizes["xm7"][0],
-        "xrct": sizes["xm5p"][0],
+        "xrn1": sizes(devices["xm9"]),
+        "xrcm": sizes(devices["xm7"]),
+        "xrct": sizes(devices["xm5p"]),
         "xrtail": {
-            "w": f"{sum(width(unit['w']) for unit in sizes['xm1']):g}u",
-            "l": sizes["xm1"][0]["l"],
-            "ng": str(sum(int(unit["ng"]) for unit in sizes["xm1"])),
+            "w": sum(device.param("w") for device in pair),
+            "l": pair[0].param("l"),
+            "ng": sum(device.param("ng") for device in pair),
         },
     }
     for name in ("ota", "ota_loop", "ota_cmstep", "ota_gain_step"):
-        for line in (ROOT / "benches" / "pga" / f"{name}.sp").read_text().splitlines():
-            parts = line.split()
-            if parts and parts[0] in expected:
-                assert dict(part.split("=") for part in parts[6:]) == expected[parts[0]], (name, parts[0])
+        lines = [line for line in (ROOT / "benches" / "pga" / f"{name}.sp").read_text().splitlines() if line.startswith("xr")]
+        replicas = parse_subcircuit(".subckt replicas\n" + "\n".join(lines) + "\n.ends\n", "replicas", name).devices
+        assert sorted(device.name for device in replicas) == sorted(expected), name
+        for device in replicas:
+            assert sizes(device) == pytest.approx(expected[device.name]), (name, device.name)

@@ -199,20 +199,19 @@ def test_clean_copy_passes(tmp_path):
     assert "pga_ota symmetry: pass" in result.stdout
 
 
-def test_halved_sink_fails(tmp_path):
-    result = planted(tmp_path, "halved_sink.patch")
+@pytest.mark.parametrize(
+    "patch, passed, failed, named",
+    [
+        ("halved_sink.patch", "centroid", "symmetry", "xmsinkp outp ibias vss vss"),
+        ("aabb_pair.patch", "symmetry", "centroid", "xm1 and xm2: centroids"),
+    ],
+)
+def test_planted_fault_fails_its_check(tmp_path, patch, passed, failed, named):
+    result = planted(tmp_path, patch)
     assert result.returncode == 1
-    assert "pga_ota symmetry: FAIL" in result.stdout
-    assert "\n  xmsinkp outp ibias vss vss" in result.stdout
-    assert "pga_ota centroid: pass" in result.stdout
-
-
-def test_aabb_pair_fails(tmp_path):
-    result = planted(tmp_path, "aabb_pair.patch")
-    assert result.returncode == 1
-    assert "pga_ota symmetry: pass" in result.stdout
-    assert "pga_ota centroid: FAIL" in result.stdout
-    assert "\n  xm1 and xm2: centroids" in result.stdout
+    assert f"pga_ota {passed}: pass" in result.stdout
+    assert f"pga_ota {failed}: FAIL" in result.stdout
+    assert f"\n  {named}" in result.stdout
 
 
 def test_garbled_netlist_fails_the_command(tmp_path):
