@@ -3,9 +3,9 @@ PY = $(VENV)/bin/python
 BLOCKS = pga_ota
 SIGNOFF = signoff/pga.toml
 
-.PHONY: all venv netlist gds check signoff test clean
+.PHONY: all venv gmid size netlist gds check characterise bench-sizing signoff test clean
 
-all: netlist gds check
+all: gmid size netlist gds check characterise
 	signoff run $(SIGNOFF)
 
 venv: $(VENV)/.installed
@@ -23,6 +23,18 @@ gds: venv
 
 check: venv
 	set -e; for block in $(BLOCKS); do $(PY) -m bladesizer check $$block; done
+
+characterise: venv
+	$(PY) -m bladesizer characterise pga_ota
+
+gmid: venv
+	$(PY) -m bladesizer gmid
+
+size: venv
+	$(PY) -m bladesizer size pga
+
+bench-sizing: venv
+	$(PY) -m bladesizer.sizing.bench
 
 signoff:
 	signoff run $(SIGNOFF)

@@ -16,6 +16,13 @@ def _module(name: str):
         raise KitError(f"bladesizer.{name} is missing from this tree") from None
 
 
+def _values(text: str) -> tuple:
+    try:
+        return tuple(float(part) for part in text.split(","))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"expected numbers separated by commas, got {text!r}") from None
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(
         prog="bladesizer",
@@ -26,16 +33,48 @@ def main(argv=None) -> int:
     netlist.add_argument("block", metavar="BLOCK")
     draw = commands.add_parser("draw", help="draw a block's layout")
     draw.add_argument("block", metavar="BLOCK")
+    size = commands.add_parser("size", help="size a block from its specification table and device tables into sizing.json")
+    size.add_argument("block", metavar="BLOCK")
+    size.add_argument("--tables", type=Path, metavar="FOLDER", help="the device tables (default build/gmid)")
     check = commands.add_parser("check", help="run the own checks of a cell's netlist and layout")
     check.add_argument("block", metavar="BLOCK")
+    characterise = commands.add_parser("characterise", help="simulate a cell at every corner against its sizing's predictions")
+    characterise.add_argument("block", metavar="BLOCK")
+    characterise.add_argument("--sizing", type=Path, help=argparse.SUPPRESS)
+    gmid = commands.add_parser("gmid", help="build the device tables of the kit's lv transistors under build/gmid")
+    gmid.add_argument("--limits", type=Path, default=Path("signoff/pga.limits.toml"), metavar="FILE",
+                      help="specification table whose [[corner]] tables are built (default signoff/pga.limits.toml)")
+    gmid.add_argument("--corner", action="append", metavar="NAME", help="build this corner only (repeatable)")
+    gmid.add_argument("--device", action="append", choices=("nmos", "pmos"), help="build this device only (repeatable)")
+    gmid.add_argument("--lengths", type=_values, metavar="LIST", help="channel lengths in um, comma-separated")
+    gmid.add_argument("--widths", type=_values, metavar="LIST", help="finger widths in um, comma-separated")
+    gmid.add_argument("--vds", type=_values, metavar="LIST", help="drain-source voltages in V, comma-separated")
+    gmid.add_argument("--vsb", type=_values, metavar="LIST", help="source-bulk voltages in V, comma-separated")
+    gmid.add_argument("--vgs-step", type=float, metavar="V", help="gate sweep step in V (default 0.01)")
+    gmid.add_argument("--float32", action="store_true", help="store the quantities in single precision")
+    gmid.add_argument("--out", type=Path, default=Path("build/gmid"), metavar="FOLDER", help="default build/gmid")
+    gmid.add_argument("-j", "--jobs", type=int, metavar="N", help="parallel ngspice runs (default: one a core)")
     arguments = parser.parse_args(argv)
 
     root = Path.cwd()
     try:
         if arguments.command == "netlist":
             _module("netlist").write(arguments.block, root)
+        elif arguments.command == "size":
+            if arguments.block != "pga":
+                raise KitError(f"no solver for block {arguments.block!r}, known blocks: pga")
+            _, lines, evaluations, runs = _module("sizing.pga").size(root, arguments.tables)
+            print("\n".join(lines))
+            print(f"wrote blocks/pga/sizing.json after {evaluations} model evaluations and {runs} ngspice runs")
+        elif arguments.command == "gmid":
+            _module("gmid").command(arguments)
         elif arguments.command == "draw":
             _module("layout").draw(arguments.block, root)
+        elif arguments.command == "characterise":
+            report = _module("characterise").characterise(arguments.block, root, sizing=arguments.sizing)
+            print(report.text())
+            if not report.passed:
+                return 1
         else:
             results = _module("checks").run(arguments.block, root)
             for result in results:

@@ -94,9 +94,12 @@ First review
      - VGS from -0.4 V and VSB to 0.8 V in the tables, weak-inversion lookups
        by current density, one finger width in every matched or mirrored
        group, and lookups that raise outside the table.
-     - One finger width a group holds now in blocks/pga/design.toml. The
-       table tests and the branch-current comparison come with the sizing
-       solver.
+     - tests/test_gmid.py: the review's case (ss, 85 C, L 5 um, 1.5 nA/um,
+       VSB 0.5 V) against a direct ngspice operating point within 2 %, and a
+       lookup just past every edge of the table. ``bladesizer characterise
+       pga_ota`` in CI, which fails on a branch current more than 10 % from
+       the solver's prediction. One finger width a group in the
+       ``[pga_ota.sizing.groups]`` tables of blocks/pga/design.toml.
 
 Second review
 -------------

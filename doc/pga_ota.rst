@@ -10,9 +10,10 @@ both pairs are summed in a diode-connected PMOS, which steers the gates of the
 first-stage loads. Every current is mirrored from the 10 nA reference that
 flows into ibias.
 
-The sizes in ``blocks/pga/design.toml`` come from the first-order calculation
-below until the sizing solver exists. ``bladesizer netlist pga_ota`` renders ``blocks/pga/pga_ota.spice`` and
-``bladesizer draw pga_ota`` draws ``build/gds/pga_ota.gds``.
+The sizes come from ``bladesizer size pga``, which writes
+``blocks/pga/sizing.json``. ``bladesizer netlist pga_ota`` renders
+``blocks/pga/pga_ota.spice`` from it and ``bladesizer draw pga_ota`` draws
+``build/gds/pga_ota.gds``.
 
 Ports
 -----
@@ -39,38 +40,187 @@ Ports
      - input
      - 10 nA reference current flowing into the pin
 
-First-order sizing
-------------------
+Device tables
+-------------
 
-Every NMOS current source is a whole number of 0.5/16 um fingers of 10 nA
-each. The tail has 12 (120 nA), each output sink 6 (60 nA, which with the
-squarer's 20 nA load makes 80 nA in each second-stage device) and each of the
-two CMFB tails 3 (30 nA). With the reference and both loads this is 350 nA.
+``bladesizer gmid`` sweeps sg13_lv_nmos and sg13_lv_pmos at the three corners
+of the PGA's specification, one ngspice job a device and corner. Every table
+point is one finger of a tabulated width, because the kit's lv devices do not
+scale with finger width, and every matched or mirrored group is drawn in
+fingers of one width.
 
-Each input device carries 60 nA in 64/4 um, below 1 nA per square, which is
-deep weak inversion. There gm/ID is close to 1/(n U_T), about 31 /V at 27 C,
-so gm1 is near 1.9 uS. The 256 um2 of gate a device keep the pair's flicker
-noise within the PGA's noise budget.
+.. list-table::
+   :header-rows: 1
 
-The loads and the CMFB diodes are 0.5/16 um PMOS fingers at 30 nA each, where
-gm/ID is about 12. Each load has 2 fingers and each diode 1, which carries one
-CMFB tail, so the CMFB mirror has a ratio of 2. The second-stage device
-carries 80 nA in 12/4 um, about 27 nA per square, where gm/ID is near 25 and
-gm2 near 2 uS. Its source-gate voltage of about 0.3 V sets the first-stage
-outputs and leaves the loads about 0.3 V of source-drain voltage against a
-saturation voltage near 0.17 V.
+   * - axis
+     - points
+   * - VGS
+     - -0.4 to 1.2 V in 10 mV steps
+   * - VDS
+     - 0.1, 0.3, 0.6, 0.9 V
+   * - VSB
+     - 0 to 0.8 V in 0.2 V steps
+   * - L
+     - 0.13, 0.18, 0.25, 0.35, 0.5, 0.7, 1, 1.4, 2, 2.8, 4, 5.6, 8, 11.3, 16 um
+   * - finger width
+     - 0.3, 0.5, 1, 2, 4 um
 
-The loop crosses unity near beta gm1 / (2 pi C_c). Above the PGA's upper
-corner beta is close to 1, so C_c = 2 pF gives about 150 kHz. At 12 dB the
-loop gain at 9 kHz is then gm1 / (2 pi 9 kHz C_c) = 16 times beta, which is
-about 0.28 there, so the loop gain stays above 4 at the upper corner.
+Each point holds PSP's ids, gm, gds, gmb, the intrinsic cgg, cgd and cdd, the
+overlaps cgsol and cgdol, the drain junction cjd, and the noise densities sid
+and sfl. The intrinsic capacitances alone miss most of a drain's load (at
+L = 5 um the gate-drain overlap is about a hundred times the intrinsic cgd), so
+the solver adds the overlaps to the gate and the junction and overlap to the
+drain. A lookup by current density finds VGS at each neighbouring node from
+log(ID) and interpolates linearly in VDS and VSB and in log(L). A lookup by
+VGS interpolates the currents, transconductances and noise geometrically,
+because the current changes several times over between VSB nodes. Every
+lookup outside the table raises an error naming the device, corner and point.
 
-The output load reaches about 5 pF at the -6 dB code, where the parked C_I
-units return the selected ones to vss around R_I. The output pole gm2 / (2 pi
-C_L) then falls to about 64 kHz, below the crossover, and the nulling resistor
-places a left-half-plane zero against it. R_z = 1 MOhm puts the zero at
-1 / (2 pi C_c (R_z - 1/gm2)), about 160 kHz. R_z is 8 rhigh segments of
-0.5/42 um in series, 8 x 1360 x 42 / 0.46 = 0.99 MOhm.
+Sizing
+------
+
+The solver chooses whole numbers for every group of the OTA within the
+``[pga_ota.sizing]`` tables of ``blocks/pga/design.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - variable
+     - range
+   * - CMFB tail fingers
+     - 3 to 9, in steps of its 3 slots
+   * - mirror ratio of the loads to the CMFB diodes
+     - 1 to 4, the tail having twice the ratio times the CMFB tail's fingers
+   * - output sink fingers
+     - 3 to 12, in steps of 3
+   * - input pair L and fingers a unit
+     - 1 to 8 um, 1 to 8 fingers of 4 um, 4 units
+   * - load L and diode fingers
+     - 4 to 16 um, 1 to 3 fingers of 0.5 um
+   * - second stage L and fingers
+     - 1 to 8 um, 1 to 8 fingers of 4 um
+   * - CMFB pair L and fingers
+     - 4 to 16 um, 1 to 4 fingers of 0.3 um
+   * - Miller capacitor side
+     - 15 to 60 um in 0.5 um steps
+   * - nulling segments
+     - 2 to 16 rhigh segments of 0.5/42 um
+
+The currents follow the device tables, not the mirror ratios alone. The
+reference diode sits at a VDS of about 0.19 V, and every mirror carries what
+the reference's VGS gives at its own drain voltage, which raises the output
+sinks by about 14 %. The tail is solved together with the input pair, whose
+source sets the tail's drain. The loads carry half the tail, and the CMFB
+diode, at the loads' gate voltage but its own drain voltage, asks for a
+little more than its nominal share of each sense pair. Each sense pair then
+settles with its output-side device above its vcm-side device, and the output
+common mode sits above vcm by the difference of their gate-source voltages.
+
+The small-signal model is the two-stage Miller OTA with its nulling resistor,
+solved by nodal analysis over frequency, with the capacitances of the tables
+at the first-stage outputs and at the outputs. The MIM capacitance and the
+rhigh segment come from one ngspice run a corner. Each of the five codes
+loads the outputs with the feedback network's capacitors above its upper
+corner, where R_I isolates the selected input capacitors from the source and
+the parked ones stay in series with them. The common-mode loop is the same
+OTA driven by the sense pairs through the mirror, with the pole of the CMFB
+diode. The input noise integrates the pair's and the loads' PSP noise
+densities over the noise row's band. The PMOS's gds is never taken below the
+NMOS's at the same length and current density, so the predicted open-loop
+gain is about 15 dB below the simulated one.
+
+Each corner's model must hold the rows below. The phase margins read the
+lowest margin over the falling unity crossings, as the loop bench does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - model figure
+     - limit
+   * - supply_current
+     - supply current with both 20 nA loads
+     - the row's 450 nA less 2 nA for the PGA's switch drivers and decoder, less 10 %
+   * - noise
+     - the OTA's input noise times the noise gain (C_I + C_F + C_in) / C_I at 12 dB, with 15 and 8 uVrms of R_I and the switched resistor
+     - the row's 30 uVrms less 10 %
+   * - f_high
+     - loop gain at the row's 5 kHz at 12 dB, R_I and C_I in full
+     - at least 4
+   * - phase_margin, phase_margin_codes
+     - differential phase margin at the -12 dB code and at every code
+     - the rows' 50 deg and 10 deg
+   * - cm_overshoot
+     - common-mode phase margin at every code
+     - 48.1 deg (a two-pole loop that overshoots by the row's 20 %) and 14 deg
+   * - design table
+     - open-loop gain
+     - at least 50 dB, which keeps the dominant pole below the pass band
+   * - design table
+     - output sink current over the largest load and the Miller capacitor
+     - twice the steepest slope of a 100 mV swing at 5 kHz
+   * - design table
+     - VDS above 2 I_D / g_m in every branch, the outputs swinging 100 mV
+     - at least 50 mV
+
+The corners' tables miss the common-mode rows' other temperatures. The first
+OTA of this topology overshot by 16.6 % at ff and 85 C with a model margin of
+62 deg at the fast corner, which sets the common-mode margin of 14 deg.
+
+The search is scipy's differential evolution over the whole numbers, with the
+seed, the count of iterations and the population of ``[pga_ota.sizing.search]``.
+Its cost is the nominal supply current in reference fingers, with the gate and
+capacitor area as a tie-break, and any missed row puts a choice above every
+feasible one. A choice whose fingers the layout's slots cannot share evenly is
+refused. When the best choice still misses a row, the command names every row,
+its corner and the shortfall, and writes nothing.
+
+Predicted and simulated
+-----------------------
+
+``bladesizer characterise pga_ota`` simulates the schematic netlist at the
+three corners and compares it with the predictions in sizing.json. It fails
+when a branch current lies more than 10 % from its prediction. In this release
+every one of the 54 branch currents lies within 2.2 % (xm7 at the slow corner
+is the worst), and the figures compare as below (the predicted figure first).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - fast
+   * - supply current (nA)
+     - 385.8 / 383.0
+     - 390.2 / 383.3
+     - 383.4 / 382.5
+   * - open-loop gain (dB)
+     - 57.6 / 72.4
+     - 51.8 / 68.0
+     - 63.5 / 77.6
+   * - UGF at -12 dB (kHz)
+     - 239.8 / 249.6
+     - 176.8 / 182.3
+     - 353.4 / 372.0
+   * - phase margin at -12 dB (deg)
+     - 81.8 / 85.7
+     - 84.0 / 87.1
+     - 78.9 / 83.4
+   * - input noise, 300 Hz to 6.8 kHz (uVrms)
+     - 13.87 / 13.98
+     - 16.46 / 16.74
+     - 10.81 / 10.85
+   * - output common mode at -12 dB (mV)
+     - 3.33 / 3.57
+     - 5.16 / 5.04
+     - 1.90 / 2.17
+
+The solver's own figures beyond these, at the three corners: lowest phase
+margin over the codes 74.5, 81.6 and 65.9 deg, common-mode margin 68.6, 72.7
+and 64.1 deg, PGA input noise 24.4, 26.8 and 21.8 uVrms, loop gain at 5 kHz
+13.3, 10.0 and 19.1, least headroom 153, 125 and 178 mV (the load in every
+case).
 
 Common-mode feedback
 --------------------
@@ -99,17 +249,20 @@ sense devices of 4/1 um in weak inversion, a sign-off run during the change
 extraction.
 
 The sense devices are therefore narrow and long, 0.3/16 um with 2 fingers,
-where 15 nA is moderate inversion. Source followers of the two geometries at
-their currents and the typical corner, body effect included, give 26 /V for a
-sense device against 37 /V for an input device, so 2 g_m5 / g_m1 is about
-0.35 and the common-mode crossover falls by about a third.
+where 15 nA is moderate inversion. The device tables give a gm/ID of 22.8 /V
+for a sense device against 32.6 /V for an input device at the typical
+corner, so 2 g_m5 / g_m1 is about 0.35 and the common-mode crossover falls by
+about a third.
 
 The price is a larger common-mode offset. The loop settles where the sense
 pairs deliver exactly what the load mirror asks, so a current error in the
 mirror or the tails shows at the outputs divided by g_m5. The drain of a load
-sits about 0.3 V below vdd and that of its diode about 0.47 V. A ratio error
-of a few percent from that difference would account for the 2 to 6 mV by
-which the outputs sit above vcm, though the error was not simulated apart.
+sits about 0.3 V below vdd and that of its diode about 0.45 V, so the diode
+carries about 33.4 nA instead of 30 nA at the typical corner, and the
+output-side sense devices about 16.7 nA against 15.5 nA for the vcm side. The
+solver's model, which follows these drain voltages through the tables, puts
+the outputs 3.3, 5.2 and 1.9 mV above vcm at the three corners, and the
+schematic gives 3.6, 5.0 and 2.2 mV.
 
 The second pole of the common-mode loop sits on the diode's gate, g_m7 over the
 gate capacitance of the diode and both loads, well above the crossover for the
@@ -118,6 +271,11 @@ sense device, 9.6 um2, and no DC current.
 
 Sizes
 -----
+
+The solver keeps the currents of the hand sizing before it: a tail of
+120 nA, output sinks of 60 nA, which the slew row asks for, and CMFB tails of
+30 nA. It trades the input pair's and the second stage's area and the Miller
+capacitor down to the noise, phase margin and loop gain rows.
 
 .. list-table::
    :header-rows: 1
@@ -132,41 +290,51 @@ Sizes
      - 1, 12, 6 + 6, 3 + 3
    * - input pair
      - nmos
-     - 4/4
-     - 4 units of 4 a side
+     - 4/2
+     - 4 units of 2 a side
    * - loads, CMFB diodes
      - pmos
-     - 0.5/16
+     - 0.5/11.3
      - 2 + 2, 1 + 1
    * - second stage
      - pmos
-     - 4/4
-     - 3 a side
+     - 4/1
+     - 1 a side
    * - CMFB pairs
      - nmos
      - 0.3/16
      - 2 a device, 4 devices
    * - Miller capacitors
      - cap_cmim
-     - 36.5 x 36.5
+     - 26.5 x 26.5
      - 2
    * - nulling resistors
      - rhigh
      - 0.5/42
-     - 8 in series a side
+     - 13 in series a side
 
 Layout
 ------
 
-The cell is 215.5 um wide and 66.2 um high (14267 um2). The two halves are
+The cell is 209.5 um wide and 66.2 um high (13870 um2). The two halves are
 mirror images about the vertical axis. The input pair is a common-centroid
 array, ABBA over two rows with a dummy finger at each end of every row, inside
 a closed ptap ring tied to vss. The CMFB pairs share one ptap ring below it,
 two rows in which each pair is common-centroid in itself and the outn pair
 mirrors the outp pair. The sinks form seven rows of three columns with the
 tail and reference in the middle column. The loads, diodes and second stage
-share one n-well inside a closed ntap ring tied to vdd. The nulling strings
-lie beside the input stage and the Miller capacitors outside them.
+share one n-well inside a closed ntap ring tied to vdd. The ptap rings of the
+sinks, the CMFB pairs and the input pair are joined in Metal1. The nulling
+strings lie beside the input stage and the Miller capacitors outside them,
+each with its top-plate landing level with the end of its string.
+
+The generator takes every size from sizing.json. Each column of a block gets
+one Metal3 lane for every net that leaves it, placed within the reach of the
+net's gate strap or drain rail, and the right half's lanes mirror the left's.
+A unit test draws the sizes at the ends of the solver's ranges (one and eight
+fingers in the pair and the second stage, Miller capacitors of 15 and 60 um,
+2 and 16 segments) and holds them to the own checks. DRC and LVS of those
+sizes ran once in scratch copies and are not part of CI.
 
 Own checks
 ----------
@@ -176,7 +344,7 @@ the net pairs of the two halves (inp and inn, outp and outn, n1p and n1n, zp
 and zn, the inner nets of the nulling strings, ctailp and ctailn). It also
 holds five common-centroid groups to 0.1 um between their members' centroids:
 the input pair, each CMFB pair, the first-stage loads, and the tail with the
-reference. In ``make check`` of this release every one of the 42 devices has a
+reference. In ``make check`` of this release every one of the 52 devices has a
 mirror partner, and the centroids of every group coincide.
 
 Benches
@@ -205,6 +373,11 @@ The cmstep bench prints 1000 % when the output common mode moves by more than
 2 mV off the 20 mV step. The gain-step bench reads 15 ms when the amplifier was
 not within its limits before the code step.
 
+The noise bench ``ota_noise.sp`` runs the OTA open loop as the ota bench does
+and integrates its input-referred differential noise from 300 Hz to 6.8 kHz
+on a linear sweep, whose last point is exactly 6.8 kHz. Only the
+characterisation runs it, because no row of the OTA's own holds its noise.
+
 Figures
 -------
 
@@ -230,44 +403,44 @@ outside -180 to 180 deg prints -180.
      - fast
    * - ota_supply_current (nA)
      - at most 400
-     - 383.5
-     - 383.9
-     - 382.9
+     - 383.0
+     - 383.3
+     - 382.5
    * - ota_dc_gain (dB)
      - at least 60
-     - 74.3
-     - 70.0
-     - 79.5
+     - 72.4
+     - 68.0
+     - 77.6
    * - ota_ugf (kHz), -12 dB network
      - at least 50
-     - 122.4
-     - 90.6
-     - 178.8
+     - 243.5
+     - 178.6
+     - 360.4
    * - ota_phase_margin (deg), -12 dB network
      - at least 60
-     - 81.7
-     - 82.9
-     - 79.2
+     - 82.4
+     - 84.5
+     - 79.3
    * - ota_phase_margin_codes (deg), every code
      - at least 60
-     - 79.4
-     - 80.8
-     - 77.1
+     - 81.7
+     - 83.5
+     - 79.2
    * - ota_output_cm (mV), every code, -40 to 85 C
      - within 20
-     - 5.1
-     - 5.6
-     - 5.4
+     - 4.7
+     - 5.0
+     - 4.8
    * - ota_output_cm_mismatch (mV), 40 samples
      - within 20
-     - -1.7 to 9.2
+     - -3.5 to 7.7
      -
      -
    * - ota_cm_overshoot (%), every code, -40 to 85 C
      - at most 20
-     - 8.1
-     - 2.9
-     - 16.6
+     - 7.4
+     - 5.7
+     - 17.3
    * - ota_gain_step (ms), with the hold
      - at most 5
      - 0.21
@@ -294,91 +467,94 @@ below at each corner and temperature, the worst code each.
      - overshoot (%)
      - gain step (ms)
    * - tt, -40 C
-     - 376.2
-     - 77.7
-     - 231.7
-     - 80.3
-     - 80.3
-     - 2.8
-     - 1.1
-     - 0.21
+     - 375.7
+     - 75.6
+     - 454.7
+     - 75.5
+     - 64.9
+     - 2.5
+     - 2.0
+     - 0.22
    * - tt, 27 C
-     - 383.5
-     - 74.3
-     - 122.4
+     - 383.0
+     - 72.4
+     - 243.5
+     - 82.4
      - 81.7
-     - 79.4
-     - 3.9
-     - 2.6
+     - 3.6
+     - 1.7
      - 0.21
    * - tt, 85 C
-     - 390.5
-     - 71.6
-     - 86.9
-     - 71.0
-     - 69.4
-     - 5.1
-     - 8.1
-     - 0.20
+     - 390.0
+     - 70.0
+     - 158.2
+     - 76.7
+     - 74.5
+     - 4.7
+     - 7.4
+     - 0.21
    * - ss 1.08 V, -40 C
-     - 369.0
-     - 75.6
-     - 274.7
-     - 73.0
-     - 73.0
-     - 3.3
-     - 0.5
+     - 368.2
+     - 73.4
+     - 516.3
+     - 69.2
+     - 55.9
+     - 2.8
+     - 5.7
      - 0.21
    * - ss 1.08 V, 27 C
-     - 377.0
-     - 72.4
-     - 145.4
-     - 88.1
-     - 87.8
-     - 4.5
-     - 1.5
+     - 376.3
+     - 70.3
+     - 290.1
+     - 83.0
+     - 80.2
+     - 4.0
+     - 1.1
      - 0.21
    * - ss 1.08 V, 85 C
-     - 383.9
-     - 70.0
-     - 90.6
-     - 82.9
-     - 80.8
-     - 5.6
-     - 2.9
+     - 383.3
+     - 68.0
+     - 178.6
+     - 84.5
+     - 83.5
+     - 5.0
+     - 2.0
      - 0.21
    * - ff 1.32 V, -40 C
-     - 382.9
-     - 79.5
-     - 178.8
+     - 382.5
+     - 77.6
+     - 360.4
+     - 79.3
      - 79.2
-     - 77.1
-     - 2.4
-     - 4.7
+     - 2.2
+     - 4.6
      - 0.21
    * - ff 1.32 V, 27 C
-     - 389.3
-     - 75.9
-     - 111.3
-     - 67.6
-     - 65.7
-     - 3.5
-     - 12.2
+     - 389.0
+     - 74.4
+     - 201.6
+     - 73.9
+     - 71.4
+     - 3.2
+     - 11.4
      - 0.21
    * - ff 1.32 V, 85 C
-     - 404.3
-     - 71.1
-     - 89.4
-     - 57.8
-     - 57.3
-     - 5.4
-     - 16.6
+     - 404.0
+     - 70.7
+     - 150.0
+     - 64.2
+     - 62.2
+     - 4.8
+     - 17.3
      - 0.21
 
-Over 40 mismatch samples at tt the output common mode lies between -2.6 and
-8.1 mV at -40 C, -1.7 and 9.2 mV at 27 C and -0.8 and 10.5 mV at 85 C, with a
-standard deviation near 2.7 mV. Hot and fast silicon is the weak crossing: the
-supply current reaches 404 nA, past the 400 nA of the stretch row, and the
-lowest phase margin falls to 57.3 deg, while the rows that hold those limits
-run at the corners' own temperatures. Both stay on the crossings study of
-``signoff/pending``.
+Over 40 mismatch samples at tt the output common mode lies between -4.4 and
+6.5 mV at -40 C, -3.5 and 7.7 mV at 27 C and -2.6 and 9.0 mV at 85 C, with a
+standard deviation near 2.4 mV. Two crossings are weak. Hot and fast silicon
+draws 404.0 nA, past the 400 nA of the stretch row, and overshoots by 17.3 %
+in common mode. Cold and slow silicon raises g_m1 and the unity-gain frequency
+to 516 kHz, and the lowest phase margin over the codes falls to 55.9 deg
+against the stretch row's 60. The solver holds its rows at the corners' own
+temperatures only, where its smaller Miller capacitor leaves margin, while
+the hand sizing before it gave 73.0 deg at that crossing. Both stay on the
+crossings study of ``signoff/pending``.

@@ -475,7 +475,7 @@ def test_replicas_follow_the_netlist():
             "ng": sum(device.param("ng") for device in pair),
         },
     }
-    for name in ("ota", "ota_loop", "ota_cmstep", "ota_gain_step"):
+    for name in ("ota", "ota_loop", "ota_cmstep", "ota_gain_step", "ota_noise"):
         lines = [line for line in (ROOT / "benches" / "pga" / f"{name}.sp").read_text().splitlines() if line.startswith("xr")]
         replicas = parse_subcircuit(".subckt replicas\n" + "\n".join(lines) + "\n.ends\n", "replicas", name).devices
         assert sorted(device.name for device in replicas) == sorted(expected), name

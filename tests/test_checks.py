@@ -217,7 +217,7 @@ def test_planted_fault_fails_its_check(tmp_path, patch, passed, failed, named):
 def test_garbled_netlist_fails_the_command(tmp_path):
     copy = copy_project(tmp_path)
     netlist = copy / "blocks" / "pga" / "pga_ota.spice"
-    netlist.write_text(netlist.read_text().replace("w=16u", "w=16uu", 1))
+    netlist.write_text(netlist.read_text().replace("l=16u", "l=16uu", 1))
     result = bladesizer(copy, "check", "pga_ota")
     assert result.returncode == 1
     assert "not a number" in result.stderr

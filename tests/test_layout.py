@@ -1,3 +1,4 @@
+import json
 from pathlib import Path
 
 import klayout.db as db
@@ -21,6 +22,7 @@ def _copy(root: Path, text: str) -> Path:
     folder = root / "blocks" / "pga"
     folder.mkdir(parents=True)
     (folder / "design.toml").write_text(text)
+    (folder / "sizing.json").write_text((ROOT / "blocks" / "pga" / "sizing.json").read_text())
     return root
 
 
@@ -71,12 +73,13 @@ def test_unknown_cell(tmp_path):
 
 
 def test_transistors_follow_the_netlist():
+    groups = json.loads((ROOT / "blocks" / "pga" / "sizing.json").read_text())["groups"]
     devices = pga_ota.transistors(ROOT)
-    assert devices["xm1"] == ("inn", "n1p", "tail", 16)
+    assert devices["xm1"] == ("inn", "n1p", "tail", groups["pair"]["fingers"] * groups["pair"]["units"])
     assert devices["xm7"][:2] == ("cmfb", "cmfb")
-    assert devices["xm5p"] == ("outp", "cmfb", "ctailp", 2)
-    assert devices["xm6n"] == ("vcm", "cmo", "ctailn", 2)
-    assert devices["xmctailn"] == ("ibias", "ctailn", "vss", 3)
+    assert devices["xm5p"] == ("outp", "cmfb", "ctailp", groups["cmfb_pair"]["fingers"])
+    assert devices["xm6n"] == ("vcm", "cmo", "ctailn", groups["cmfb_pair"]["fingers"])
+    assert devices["xmctailn"] == ("ibias", "ctailn", "vss", groups["sink"]["fingers"]["cmfb_tail"])
     assert set(devices) == set(pga_ota.GROUPS)
 
 
@@ -86,3 +89,30 @@ def test_transistor_unknown_to_the_layout(monkeypatch):
     monkeypatch.setattr(pga_ota, "GROUPS", groups)
     with pytest.raises(KitError, match="xm9"):
         pga_ota.transistors(ROOT)
+
+
+SIZES = {
+    "narrow": {"pair": 1, "second": 1, "side_um": 15.0, "segments": 2},
+    "wide": {"pair": 8, "second": 8, "side_um": 60.0, "segments": 16},
+    "odd string": {"pair": 3, "second": 5, "side_um": 41.5, "segments": 9},
+}
+
+
+@pytest.mark.parametrize("sizes", SIZES.values(), ids=SIZES.keys())
+def test_other_sizes_draw_and_pass_the_own_checks(tmp_path, sizes):
+    """Sizes at the ends of the solver's ranges are drawn and keep their halves and centroids."""
+    from bladesizer.checks import run
+    from bladesizer.netlist import write
+
+    root = _copy(tmp_path, DESIGN.read_text())
+    path = root / "blocks" / "pga" / "sizing.json"
+    values = json.loads(path.read_text())
+    values["groups"]["pair"]["fingers"] = sizes["pair"]
+    values["groups"]["second"]["fingers"] = sizes["second"]
+    values["miller"]["side_um"] = sizes["side_um"]
+    values["nulling"]["segments"] = sizes["segments"]
+    path.write_text(json.dumps(values))
+    write("pga_ota", root)
+    assert draw("pga_ota", root).is_file()
+    results = run("pga_ota", root)
+    assert all(result.passed for result in results), [result.report("pga_ota") for result in results]

@@ -1,3 +1,4 @@
+import json
 import re
 import shutil
 from pathlib import Path
@@ -10,11 +11,13 @@ from bladesizer.netlist import design, render, write
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def copy_design(tmp_path: Path, edit=None) -> Path:
+def copy_design(tmp_path: Path, edit=None, sizes=None) -> Path:
     folder = tmp_path / "blocks" / "pga"
     folder.mkdir(parents=True)
     text = (ROOT / "blocks" / "pga" / "design.toml").read_text()
     (folder / "design.toml").write_text(edit(text) if edit else text)
+    text = (ROOT / "blocks" / "pga" / "sizing.json").read_text()
+    (folder / "sizing.json").write_text(sizes(text) if sizes else text)
     return tmp_path
 
 
@@ -92,7 +95,7 @@ def test_missing_design(tmp_path):
 
 
 def test_garbled_design(tmp_path):
-    root = copy_design(tmp_path, lambda text: text.replace("[pga_ota.miller]", "[pga_ota.miller"))
+    root = copy_design(tmp_path, lambda text: text.replace("[pga_ota.checks]", "[pga_ota.checks"))
     with pytest.raises(KitError, match="not valid TOML"):
         render("pga_ota", root)
 
@@ -104,14 +107,40 @@ def test_missing_table(tmp_path):
 
 
 def test_missing_value(tmp_path):
-    root = copy_design(tmp_path, lambda text: text.replace("side_um = 36.5", "edge_um = 36.5"))
+    root = copy_design(tmp_path, sizes=lambda text: text.replace('"side_um"', '"edge_um"'))
     with pytest.raises(KitError, match="lacks a value"):
+        render("pga_ota", root)
+
+
+def test_missing_sizing(tmp_path):
+    root = copy_design(tmp_path)
+    (root / "blocks" / "pga" / "sizing.json").unlink()
+    with pytest.raises(KitError, match="bladesizer size pga"):
+        render("pga_ota", root)
+
+
+@pytest.mark.parametrize("edit", [lambda text: text[: len(text) // 2], lambda text: text.replace('"pga_ota"', '"other"', 1),
+                                  lambda text: text.replace('"miller"', '"capacitor"')], ids=["truncated", "other cell", "no miller"])
+def test_garbled_sizing(tmp_path, edit):
+    root = copy_design(tmp_path, sizes=edit)
+    with pytest.raises(KitError, match="sizing"):
+        render("pga_ota", root)
+
+
+def test_sizes_in_both_files(tmp_path):
+    root = copy_design(tmp_path, lambda text: text + "\n[pga_ota.miller]\nside_um = 30\n")
+    with pytest.raises(KitError, match="which sizing.json holds"):
         render("pga_ota", root)
 
 
 @pytest.mark.parametrize("fingers, good", [("1", True), ("0", False), ("1.5", False)])
 def test_finger_count(tmp_path, fingers, good):
-    root = copy_design(tmp_path, lambda text: text.replace("fingers = 3\n", f"fingers = {fingers}\n", 1))
+    def edit(text):
+        sizes = json.loads(text)
+        sizes["groups"]["second"]["fingers"] = json.loads(fingers)
+        return json.dumps(sizes)
+
+    root = copy_design(tmp_path, sizes=edit)
     if good:
         assert "ng=1" in render("pga_ota", root)
     else:
@@ -120,6 +149,6 @@ def test_finger_count(tmp_path, fingers, good):
 
 
 def test_unknown_kind(tmp_path):
-    root = copy_design(tmp_path, lambda text: text.replace('kind = "pmos"', 'kind = "jfet"', 1))
+    root = copy_design(tmp_path, sizes=lambda text: text.replace('"kind": "pmos"', '"kind": "jfet"', 1))
     with pytest.raises(KitError, match="expected nmos or pmos"):
         render("pga_ota", root)

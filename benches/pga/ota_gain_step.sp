@@ -61,11 +61,11 @@ xn sn outp src small large held half
 * iterations on the amplifier
 vrep vrep 0 {vdd}
 vrepcm repcm 0 0.6
-xrn1 rn1 rn1 vrep vrep sg13_lv_pmos w=12u l=4u ng=3
+xrn1 rn1 rn1 vrep vrep sg13_lv_pmos w=4u l=1u ng=1
 irn1 rn1 0 80n
-xrcm rcm rcm vrep vrep sg13_lv_pmos w=0.5u l=16u ng=1
+xrcm rcm rcm vrep vrep sg13_lv_pmos w=0.5u l=11.3u ng=1
 ircm rcm 0 30n
-xrtail vrep repcm rtail 0 sg13_lv_nmos w=64u l=4u ng=16
+xrtail vrep repcm rtail 0 sg13_lv_nmos w=32u l=2u ng=8
 irtail rtail 0 60n
 xrct vrep repcm rct 0 sg13_lv_nmos w=0.6u l=16u ng=2
 irct rct 0 15n

@@ -10,7 +10,6 @@ from .tech import CUTS, LABEL, LIBRARY, METALS, PIN, WIRES, area, layer, nm, on_
 class Part:
     cell: db.Cell
     pins: dict = field(default_factory=dict)
-    lanes: list = field(default_factory=list)
 
 
 def draw(cell: db.Cell, name: str, box: db.Box, purpose: int = 0) -> db.Box:

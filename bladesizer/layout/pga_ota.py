@@ -7,7 +7,7 @@ from ..kit import KitError
 from ..netlist import design, parse_subcircuit, render
 from .devices import draw, label, mim, mos, pad_size, rhigh_string, shapes, wire
 from .place import Placed, Slot, grid, place_at
-from .route import Lanes, stack, trunk
+from .route import Lanes, nearest, snap, stack, subtract, trunk
 from .tech import nm, new_layout, rule
 
 CELL = "pga_ota"
@@ -110,11 +110,6 @@ class Units:
         return rows
 
 
-def _lanes(placed: Placed) -> list[int]:
-    """The Metal3 lanes of a placed block in top cell coordinates."""
-    return [(placed.trans * db.Point(x, 0)).x for x in placed.part.lanes]
-
-
 def _crossing(placed: Placed, ys: list[int]) -> list[int]:
     """The Metal3 lanes of a placed block that pass a via stack at any of the heights ys."""
     margin = pad_size("metal2", "metal4") // 2
@@ -197,25 +192,29 @@ def _place(top: db.Cell, grids: dict, parts: dict, style: dict) -> dict:
         place_at(top, string, max(b.right for b in column) + gap, string_y, flip=True),
     )
 
-    # miller capacitors outside the strings, landings level with the heads
+    # miller capacitors outside the strings, each landing level with the end of its string,
+    # which is at the foot of the string when it has an odd number of segments
     miller = parts["miller"]
     box = miller.cell.bbox()
-    miller_y = head_y - (miller.pins["top"][1].transformed(flipped).center().y - box.transformed(flipped).bottom)
+    end_y = placed["string"][0].pin("end").center().y
+    flip = end_y > placed["string"][0].bbox.center().y
+    rotated = db.Trans(db.Trans.M0 if flip else db.Trans.R0, 0, 0)
+    miller_y = end_y - (miller.pins["top"][1].transformed(rotated).center().y - box.transformed(rotated).bottom)
     placed["miller"] = (
-        place_at(top, miller, placed["string"][0].bbox.left - gap - box.width(), miller_y, flip=True),
-        place_at(top, miller, placed["string"][1].bbox.right + gap, miller_y, flip=True, mirror=True),
+        place_at(top, miller, placed["string"][0].bbox.left - gap - box.width(), miller_y, flip=flip),
+        place_at(top, miller, placed["string"][1].bbox.right + gap, miller_y, flip=flip, mirror=True),
     )
     return placed
 
 
 def _tie_rings(top: db.Cell, placed: dict, style: dict) -> None:
-    """Joins the substrate rings of the sinks, the cmfb pair and the input pair beside the cmfb pair."""
+    """Joins the substrate rings of the sinks, the cmfb pair and the input pair in Metal1, up the sides of the narrower of each two."""
     width = nm(style["tap_um"])
-    middle = placed["cmfb"].pin("ring")
     for lower, upper in (("sink", "cmfb"), ("cmfb", "pair")):
         low, high = placed[lower].pin("ring"), placed[upper].pin("ring")
+        narrower = min(low, high, key=lambda box: box.width())
         for side in ("left", "right"):
-            strip = _side_of(middle, side, width)
+            strip = _side_of(narrower, side, width)
             draw(top, "metal1", db.Box(strip.left, low.top - width, strip.right, high.bottom + width))
 
 
@@ -224,19 +223,22 @@ def _wire(top: db.Cell, placed: dict, style: dict) -> None:
     trunk_width = nm(style["trunk_um"])
     tracks = Lanes(nm(style["trunk_pitch_um"]))
 
-    def lanes(*names):
-        return [x for name in names for x in _lanes(placed[name])]
-
     buses = [placed[name].pin(key) for name, item in placed.items() if isinstance(item, Placed) for key in item.part.pins if key.startswith("bus:")]
+    blocks = [placed[name] for name in ("sink", "cmfb", "pair", "load")]
     space = rule("Mn_b")
+    half = pad_size("metal1", "metal4") // 2
+    clearance = half + space + pad_size("metal1", "metal3") // 2
 
-    def run(near, ends, avoid):
-        """A Metal4 trunk through ends on the free track nearest to near."""
+    def run(near, ends, side=-1):
+        """A Metal4 trunk through ends on the free track nearest to near, clear of every lane that passes one of its via stacks.
+
+        side is the half the trunk belongs to, whose inner tracks are tried first.
+        """
         ys = [box.center().y for _, box in ends]
         fixed = [box for metal, box in ends if metal == "metal1"]
-        half = pad_size("metal1", "metal4") // 2
         within = (max(box.left for box in fixed) + half, min(box.right for box in fixed) - half) if fixed else None
-        x = tracks.free(near, min(ys), max(ys), avoid, within)
+        avoid = [x for block in blocks for x in _crossing(block, [box.center().y for metal, box in ends if metal != "metal5"])]
+        x = tracks.free(near, min(ys), max(ys), avoid, within, clearance, -side)
         for metal, box in ends:
             stretched = box + db.Box(x - half, box.bottom, x + half, box.top)
             if metal == "metal2" and any(other != box and other.overlaps(stretched.enlarged(space, space)) for other in buses):
@@ -249,12 +251,10 @@ def _wire(top: db.Cell, placed: dict, style: dict) -> None:
     tail = placed["pair"].pin("rail:tail")
     beside = placed["cmfb"].bbox.width() // 2 + nm(style["block_gap_um"])
     for sign in (-1, 1):
-        run(sign * beside, [("metal2", placed["sink"].pin("bus:tail")), ("metal1", tail)], lanes("sink", "pair"))
-    # clear only the cmfb lanes that pass a via stack, because no track between them clears them all
+        run(sign * beside, [("metal2", placed["sink"].pin("bus:tail")), ("metal1", tail)], sign)
     for net in ("cmfb", "cmo"):
         bus = placed["cmfb"].pin(f"bus:{net}")
-        avoid = lanes("load") + _crossing(placed["cmfb"], [bus.center().y])
-        run(bus.center().x, [("metal2", bus), ("metal2", placed["load"].pin(f"bus:{net}"))], avoid)
+        run(bus.center().x, [("metal2", bus), ("metal2", placed["load"].pin(f"bus:{net}"))])
 
     # the two halves, the right one mirroring the trunks of the left where it can
     left = {}
@@ -265,31 +265,34 @@ def _wire(top: db.Cell, placed: dict, style: dict) -> None:
         # cmfb tail: its sink up to the rail of its sense pair
         rail = placed["cmfb"].pin(f"rail:{ctail}")
         near = rail.center().x if sign < 0 else -left["ctail"]
-        avoid = lanes("sink") + _crossing(placed["cmfb"], [rail.center().y])
-        ctail_x = run(near, [("metal2", placed["sink"].pin(f"bus:{ctail}")), ("metal1", rail)], avoid)
+        ctail_x = run(near, [("metal2", placed["sink"].pin(f"bus:{ctail}")), ("metal1", rail)], sign)
 
         # output: sinks up past the cmfb gates to the second stage, and over to the miller plate
         sink_bus = placed["sink"].pin(f"bus:{out}")
         near = sink_bus.center().x if sign < 0 else -left["out"]
         sense_bus = placed["cmfb"].pin(f"bus:{out}")
         ends = [("metal2", sink_bus), ("metal2", sense_bus), ("metal2", placed["load"].pin(f"bus:{out}"))]
-        out_x = run(near, ends, lanes("sink", "load") + _crossing(placed["cmfb"], [sense_bus.center().y]))
 
+        # the run out to the plate is in Metal5, because the tail trunk may stand between it and the miller
+        # in Metal4; it keeps clear of the string's ends, and the trunk is drawn on to it should it miss the buses
         plate, landing = miller.pin("bottom"), miller.pin("top")
-        y_out = sink_bus.center().y
-        if not plate.bottom < y_out < plate.top:
-            raise KitError(f"{CELL}: the {out} bus misses the miller plate")
-        # the run out to the plate is in Metal5, because the tail trunk may stand between it and the miller in Metal4
-        via = db.Point(out_x, y_out)
-        stack(top, "metal4", "metal5", via)
+        start, end = string.pin("start"), string.pin("end")
+        band = [(plate.bottom + trunk_width // 2, plate.top - trunk_width // 2)]
+        for box in (landing, start, end):
+            clear = max(box.height(), pad_size("metal1", "metal5")) // 2 + space + max(trunk_width, pad_size("metal4", "metal5")) // 2
+            band = subtract(band, box.center().y - clear, box.center().y + clear)
+        band = snap(band)
+        if not band:
+            raise KitError(f"{CELL}: no height is left for {out} to reach the miller plate past the ends of the string")
+        y_out = nearest(band, sink_bus.center().y)
+        out_x = run(near, ends + [("metal5", db.Box(plate.left, y_out, plate.right, y_out))], sign)
         edge = plate.right if sign < 0 else plate.left
-        wire(top, "metal5", db.Point(edge + sign * width, y_out), via, trunk_width)
+        wire(top, "metal5", db.Point(edge + sign * width, y_out), db.Point(out_x, y_out), trunk_width)
 
         # first stage: input pair up to the loads, over to the string and through it to the landing
         bus = placed["pair"].pin(f"bus:{n1}")
         near = -bus.width() // 2 if sign < 0 else -left["n1"]
-        n1_x = run(near, [("metal2", bus), ("metal2", placed["load"].pin(f"bus:{n1}"))], lanes("pair", "load"))
-        start, end = string.pin("start"), string.pin("end")
+        n1_x = run(near, [("metal2", bus), ("metal2", placed["load"].pin(f"bus:{n1}"))], sign)
         stack(top, "metal4", "metal5", db.Point(n1_x, start.center().y))
         stack(top, "metal1", "metal5", start.center())
         wire(top, "metal5", db.Point(n1_x, start.center().y), start.center(), trunk_width)

@@ -1,9 +1,10 @@
 from dataclasses import dataclass, field
+from itertools import islice, permutations
 
 import klayout.db as db
 
 from .devices import Part, draw, pad_size, ring, tap, unique_name, via_pad, wire
-from .route import reach
+from .route import nearest, reach, snap, subtract
 from .tech import nm, rule
 
 
@@ -79,7 +80,7 @@ def grid(layout: db.Layout, name: str, rows: list, tap_kind: str, tap_net: str, 
     """
     cell = layout.create_cell(unique_name(layout, name))
     flips = flips or [False] * len(rows)
-    placed, frame = _arrange(cell, rows, flips, tap_columns, style)
+    placed, frame = _arrange(cell, rows, flips, tap_columns, tap_net, style)
     outline = _taps(cell, tap_kind, frame, style)
     _join(cell, placed, flips, tap_net, frame, tap_columns)
     routes = _lanes(placed, frame, tap_net, name, style)
@@ -95,11 +96,14 @@ def grid(layout: db.Layout, name: str, rows: list, tap_kind: str, tap_net: str, 
         boxes = by_row[min(by_row)]
         pins[f"rail:{net}"] = ("metal1", db.Box(min(box.left for box in boxes), boxes[0].bottom, max(box.right for box in boxes), boxes[0].top))
 
-    return Block(Part(cell, pins, [x for _, x, _ in routes]), [(slot, unit) for slot, unit in placed.values()])
+    return Block(Part(cell, pins), [(slot, unit) for slot, unit in placed.values()])
 
 
-def _arrange(cell: db.Cell, rows: list, flips: list, tap_columns: bool, style: dict) -> tuple[dict, Frame]:
-    """Places the units, the right half mirrored; columns are as wide as their widest channel."""
+def _arrange(cell: db.Cell, rows: list, flips: list, tap_columns: bool, tap_net: str, style: dict) -> tuple[dict, Frame]:
+    """Places the units, the right half mirrored.
+
+    A column is as wide as its widest channel, and at least a lane pitch for each of its nets.
+    """
     columns = max(len(row) for row in rows)
     tap_width = nm(style["tap_um"])
     tap_gap = nm(style["tap_gap_um"])
@@ -107,11 +111,14 @@ def _arrange(cell: db.Cell, rows: list, flips: list, tap_columns: bool, style: d
 
     widths = [0] * columns
     heights = [0] * len(rows)
+    nets = [set() for _ in range(columns)]
     for index, row in enumerate(rows):
         for column, slot in enumerate(row):
             if slot is not None:
                 widths[column] = max(widths[column], slot.part.pins["activ"][1].width())
                 heights[index] = max(heights[index], slot.part.cell.bbox().transformed(ORIENTATIONS[flips[index], False]).height())
+                nets[column] |= {slot.gate, slot.drain} - {tap_net}
+    widths = [max(width, len(names) * nm(style["lane_pitch_um"])) for width, names in zip(widths, nets)]
 
     lefts = []
     x = tap_gap
@@ -186,49 +193,93 @@ def _join(cell: db.Cell, placed: dict, flips: list, tap_net: str, frame: Frame, 
 
 
 def _lanes(placed: dict, frame: Frame, tap_net: str, name: str, style: dict) -> list:
-    """A Metal3 lane x for every gate and drain net of each column, as (net, x, terminals)."""
+    """A Metal3 lane x for every gate and drain net of each column, as (net, x, terminals).
+
+    A lane may lie anywhere in its column, between the walls where there are tap columns, and the
+    gate strap or drain rail is drawn out to it. A drain lane keeps clear of the rail's Via1s. The
+    columns of the right half are solved as mirror images, so that their lanes mirror the left.
+    """
     pitch = nm(style["lane_pitch_um"])
     width = nm(style["wire_um"])
     half = pad_size("metal1", "metal3") // 2
+    space = rule("M1_b")
     columns = len(frame.lefts)
+    outer = frame.inner.width()
     routes = []
     for column in range(columns):
-        units = [(slot, unit) for (index, where), (slot, unit) in sorted(placed.items()) if where == column]
+        mirrored = 2 * column > columns - 1
+
+        def local(low, high):
+            return (outer - high, outer - low) if mirrored else (low, high)
+
         points = {}
-        for slot, unit in units:
+        for (index, where), (slot, unit) in sorted(placed.items()):
+            if where != column:
+                continue
             if slot.gate != tap_net:
-                points.setdefault(slot.gate, []).append(("gate", unit))
+                points.setdefault(slot.gate, []).append(("gate", index, unit))
             if slot.drain not in (tap_net, slot.gate):
-                points.setdefault(slot.drain, []).append(("drain", unit))
-        strips = [unit.pin(key).center().x for _, unit in units for key in unit.part.pins if key.startswith("strip")]
+                points.setdefault(slot.drain, []).append(("drain", index, unit))
 
-        # candidates spread from the column's middle, outwards first on the left half
-        center = frame.lefts[column] + frame.widths[column] // 2
-        prefer = -1 if 2 * column < columns - 1 else 1
-        candidates = [center]
-        for step in range(1, 4 * len(points) + 8):
-            candidates += [center + prefer * step * pitch, center - prefer * step * pitch]
+        left, right = frame.wall_left(column), frame.wall_right(column)
+        if left is None or right is None:
+            low, high = frame.lefts[column] + half, frame.lefts[column] + frame.widths[column] - half
+        else:
+            low, high = left + space + half, right - space - half
+        windows, keys = {}, {}
+        for net, terminals in points.items():
+            window = [local(low, high)]
+            for kind, _, unit in terminals:
+                if kind == "drain":
+                    # keep the Via2 off the Via1 of each drain strip
+                    strips = [unit.pin(key) for key in unit.part.pins if key.startswith("strip")][1::2]
+                    for strip in strips:
+                        window = subtract(window, *local(strip.center().x - half - width // 2, strip.center().x + half + width // 2))
+            windows[net] = snap(window)
+            keys[net] = (sum(high - low for low, high in windows[net]), -len(terminals), [(index, kind) for kind, index, _ in terminals], net)
 
-        for net in sorted(points, key=lambda net: (-len(points[net]), net)):
-            terminals = [(kind, unit.pin(kind)) for kind, unit in points[net]]
-            drains = any(kind == "drain" for kind, _ in terminals)
-            # a gate via may sit anywhere over its unit, joined to the strap in Metal1,
-            # because the strap of one short finger leaves no room for a second lane
-            gates = [unit.pin("activ") for kind, unit in points[net] if kind == "gate"]
-            for x in candidates:
-                # keep each Via2 off the Via1 of a drain strip
-                if drains and any(abs(x - strip) < half + width // 2 for strip in strips):
-                    continue
-                if any(box.left + half > x or box.right - half < x for kind, box in terminals if kind == "drain"):
-                    continue
-                if any(box.left > x or box.right < x for box in gates):
-                    continue
-                break
-            else:
-                raise ValueError(f"{name}: no lane left for {net} in column {column}")
-            candidates.remove(x)
-            routes.append((net, x, terminals))
+        nets = sorted(points, key=keys.get)
+        start = frame.lefts[column] if not mirrored else outer - frame.lefts[column] - frame.widths[column]
+        found = _allot([windows[net] for net in nets], pitch, start + frame.widths[column] // 2)
+        if found is None:
+            raise ValueError(f"{name}: no lane left for {', '.join(nets)} in column {column}")
+        for net, x in zip(nets, found):
+            terminals = [(kind, unit.pin(kind)) for kind, _, unit in points[net]]
+            routes.append((net, outer - x if mirrored else x, terminals))
     return routes
+
+
+def _allot(windows: list, pitch: int, target: int) -> list | None:
+    """One x in each window, every two at least pitch apart, each as near target as the order allows.
+
+    Orders are tried in turn, nearest target first. Should none fit, each order is packed from
+    the low end, which finds a solution whenever one exists for up to eight windows.
+    """
+    order = range(len(windows))
+    if not all(windows):
+        return None
+    for attempt in islice(permutations(order), 720):
+        taken = {}
+        for index in attempt:
+            allowed = windows[index]
+            for x in taken.values():
+                allowed = subtract(allowed, x - pitch, x + pitch)
+            if not allowed:
+                break
+            taken[index] = nearest(allowed, target)
+        else:
+            return [taken[index] for index in order]
+    for attempt in islice(permutations(order), 40320):
+        taken, low = {}, min(window[0][0] for window in windows)
+        for index in attempt:
+            starts = [max(start, low) for start, end in windows[index] if end >= low]
+            if not starts:
+                break
+            taken[index] = min(starts)
+            low = taken[index] + pitch
+        else:
+            return [taken[index] for index in order]
+    return None
 
 
 def _buses(cell: db.Cell, routes: list, buses: dict, frame: Frame, name: str, style: dict) -> dict:
@@ -260,8 +311,7 @@ def _buses(cell: db.Cell, routes: list, buses: dict, frame: Frame, name: str, st
         ys = [box.center().y for _, box in terminals] + [bus_y[net]]
         wire(cell, "metal3", db.Point(x, min(ys)), db.Point(x, max(ys)), width)
         for kind, box in terminals:
-            if kind == "gate":
-                reach(cell, "metal1", box, x, box.height())
+            reach(cell, "metal1" if kind == "gate" else "metal2", box, x, box.height())
             via_pad(cell, "metal1" if kind == "gate" else "metal2", "metal3", db.Point(x, box.center().y))
         via_pad(cell, "metal2", "metal3", db.Point(x, bus_y[net]))
 

@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from .devices import via_pad, wire
-from .tech import METALS
+from .tech import METALS, rule
 
 
 @dataclass
@@ -16,13 +16,17 @@ class Lanes:
     def take(self, x: int, low: int, high: int) -> None:
         self.taken.append((x, low, high))
 
-    def free(self, near: int, low: int, high: int, avoid: list[int] = (), within: tuple | None = None, step: int = 100) -> int:
-        """The x nearest to near, inside within, that clears every taken track overlapping low..high and every x in avoid."""
+    def free(self, near: int, low: int, high: int, avoid: list[int] = (), within: tuple | None = None, clearance: int = 0, first: int = 1, step: int = 100) -> int:
+        """The x nearest to near, inside within, that clears every taken track overlapping low..high, and every x in avoid by clearance.
+
+        Of two tracks equally near, the one on the side of first is taken.
+        """
+        clearance = clearance or self.pitch
         for offset in range(0, 1000 * step, step):
-            for x in (near + offset, near - offset):
+            for x in (near + first * offset, near - first * offset):
                 if within and not within[0] <= x <= within[1]:
                     continue
-                if any(abs(x - other) < self.pitch for other in avoid):
+                if any(abs(x - other) < clearance for other in avoid):
                     continue
                 if any(abs(x - other) < self.pitch and top > low and bottom < high for other, bottom, top in self.taken):
                     continue
@@ -55,3 +59,32 @@ def trunk(cell: db.Cell, metal: str, x: int, ends: list, width: int) -> db.Box:
         stack(cell, layer, metal, db.Point(x, box.center().y))
         ys.append(box.center().y)
     return wire(cell, metal, db.Point(x, min(ys)), db.Point(x, max(ys)), width)
+
+
+# sorted closed intervals
+
+
+def subtract(intervals: list, low: int, high: int) -> list:
+    """Closed intervals less the open interval low..high."""
+    kept = []
+    for start, end in intervals:
+        if end <= low or start >= high:
+            kept.append((start, end))
+            continue
+        if start <= low:
+            kept.append((start, low))
+        if end >= high:
+            kept.append((high, end))
+    return kept
+
+
+def snap(intervals: list) -> list:
+    step = rule("grid")
+    snapped = [(-(-low // step) * step, high // step * step) for low, high in intervals]
+    return sorted((low, high) for low, high in snapped if low <= high)
+
+
+def nearest(intervals: list, target: int) -> int:
+    """The point of the intervals nearest target, the lower one of a tie."""
+    points = [min(max(target, low), high) for low, high in intervals]
+    return min(points, key=lambda x: (abs(x - target), x))

@@ -1,0 +1,95 @@
+pga_ota input-referred differential noise from 300 Hz to 6.8 kHz, open loop
+
+* dc feedback through large inductors, ac drive through large capacitors. The
+* inductors, capacitors and sources are noiseless, so the figure holds the
+* amplifier's own noise alone
+x0 vdd 0 inp inn outp outn vcm ib pga_ota
+vdd vdd 0 {vdd * power}
+vcm vcm 0 {0.6 * power}
+ibias vdd ib {10n * power}
+lfbp outn inp 1e9
+lfbn outp inn 1e9
+vin din 0 dc 0 ac 1
+einp dinp 0 din 0 0.5
+einn dinn 0 din 0 -0.5
+cinp dinp inp 1
+cinn dinn inn 1
+cloadp outp 0 1p
+cloadn outn 0 1p
+iloadp outp 0 {20n * power}
+iloadn outn 0 {20n * power}
+
+* replicas of the second stage, the load diode, one side of the input pair and
+* one cmfb sense device at their currents, whose levels start newton's
+* iterations on the amplifier
+vrep vrep 0 {vdd}
+vrepcm repcm 0 0.6
+xrn1 rn1 rn1 vrep vrep sg13_lv_pmos w=4u l=1u ng=1
+irn1 rn1 0 80n
+xrcm rcm rcm vrep vrep sg13_lv_pmos w=0.5u l=11.3u ng=1
+ircm rcm 0 30n
+xrtail vrep repcm rtail 0 sg13_lv_nmos w=32u l=2u ng=8
+irtail rtail 0 60n
+xrct vrep repcm rct 0 sg13_lv_nmos w=0.6u l=16u ng=2
+irct rct 0 15n
+
+.param power=1 start=0 n1={vdd - 0.3} cm={vdd - 0.47} tail=0.5 ctail=0.5
+.nodeset v(rn1)={n1} v(rcm)={cm} v(rtail)={tail} v(rct)={ctail}
+.nodeset v(outp)={power * (0.6 + start)} v(outn)={power * (0.6 + start)} v(inp)={power * (0.6 + start)} v(inn)={power * (0.6 + start)}
+.nodeset v(x0.n1p)={power * (n1 + start)} v(x0.n1n)={power * (n1 + start)} v(x0.cmfb)={power * (cm + start)} v(x0.cmo)={power * (cm + start)}
+.nodeset v(x0.tail)={power * (tail + start)} v(x0.ctailp)={power * (ctail + start)} v(x0.ctailn)={power * (ctail + start)}
+.options reltol=1e-4
+
+.control
+* no transient operating point: one that newton iterations, gmin stepping
+* and source stepping cannot reach fails instead of taking the end of a
+* short transient, whose slow nodes may still be moving
+optran 1 1 1 0 0 0
+
+* counters and flags live in the const plot, which every later plot sees
+let moved = 1
+
+* replica levels with the amplifier, its sources and its nodesets at 0 V
+alterparam power = 0
+reset
+op
+let level = v(rn1)
+alterparam n1 = $&level
+let level = v(rcm)
+alterparam cm = $&level
+let level = v(rtail)
+alterparam tail = $&level
+let level = v(rct)
+alterparam ctail = $&level
+alterparam power = 1
+
+* a second start 10 mV higher must reach the same solution within 1 mV at
+* the outputs, so that a node left at its nodeset or a second solution fails
+alterparam start = 0.01
+reset
+op
+if length(v(outp)) gt 0
+  let first = v(outp)
+  set firstp = "$&first"
+  let first = v(outn)
+  set firstn = "$&first"
+  alterparam start = 0
+  reset
+  op
+  if length(v(outp)) gt 0
+    let moved = abs(v(outp) - $firstp) + abs(v(outn) - $firstn)
+  end
+end
+
+* a failed or moving operating point fails the figure. The sweep is linear
+* because a decade sweep ends on its last point below 6.8 kHz and would
+* integrate over a narrower band
+if moved lt 1m
+  noise v(outp, outn) vin lin 651 300 6.8k
+  let noise_uvrms = inoise_total * 1e6
+  echo "noise_uvrms = $&noise_uvrms"
+else
+  echo "noise_uvrms = 1e6"
+end
+.endc
+.end

@@ -1,0 +1,318 @@
+import copy
+import json
+import math
+import shutil
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from bladesizer.gmid import Table
+from bladesizer.kit import KitError, corners, limits
+from bladesizer.netlist import design_table
+from bladesizer.sizing import pga
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "gmid"
+LIMITS = ROOT / "signoff" / "pga.limits.toml"
+
+# figures of the kit at the slow corner, as `passives` measures them
+SLOW_PASSIVES = {"segment_ohm": 148803.0, "cmim_f_per_um2": 1.6504e-15, "cmim_f_per_um": 4.0e-17}
+
+
+def small_design() -> dict:
+    """The OTA's design table cut down to the lengths and widths of the committed small table."""
+    design = copy.deepcopy(design_table("pga_ota", ROOT))
+    groups = design["sizing"]["groups"]
+    groups["pair"]["lengths_um"] = [4, 5.6]
+    groups["pair"]["fingers"] = [1, 4]
+    groups["load"]["lengths_um"] = [5.6, 16]
+    groups["second"]["lengths_um"] = [4, 5.6]
+    groups["second"]["fingers"] = [1, 4]
+    groups["cmfb_pair"]["finger_um"] = 0.5
+    groups["cmfb_pair"]["lengths_um"] = [16]
+    groups["cmfb_pair"]["fingers"] = [1, 2]
+    design["sizing"]["search"] = {"seed": 1, "iterations": 12, "population": 8}
+    return design
+
+
+def slow_limits(edit=None) -> dict:
+    table = limits(LIMITS)
+    table = copy.deepcopy(table)
+    table["corner"] = [corner for corner in table["corner"] if corner["name"] == "slow"]
+    if edit:
+        edit(table)
+    return table
+
+
+@pytest.fixture(scope="module")
+def small_tables():
+    return {kind: Table.load(CASES / f"slow_sg13_lv_{kind}.npz") for kind in ("nmos", "pmos")}
+
+
+def small_ota(small_tables, edit=None, design=None, passives=None) -> pga.Ota:
+    design = design or small_design()
+    return pga.Ota(design, slow_limits(edit), {"slow": small_tables}, passives or {"slow": SLOW_PASSIVES}, pga.layout_slots(design))
+
+
+def supply(table: dict, limit: float) -> None:
+    for row in table["spec"]:
+        if row["name"] == "supply_current":
+            row["max"] = limit
+
+
+# the solver on the small table
+
+@pytest.fixture(scope="module")
+def feasible(small_tables):
+    ota = small_ota(small_tables)
+    choice = pga.search(ota, 1, 12, 8)
+    return ota, choice
+
+
+def test_feasible_case(feasible):
+    ota, choice = feasible
+    assert pga.infeasible(ota, choice) == []
+    figures = ota.evaluate(choice, "slow")
+    assert all(short == 0 for _, short in figures.rows.values())
+    assert ota.blocked(choice) == []
+
+    result = pga.sizing(ota, choice)
+    assert set(result["predicted"]) == {"slow"}
+    assert result["groups"]["pair"]["length_um"] in (4, 5.6)
+    assert result["miller"]["side_um"] == choice.miller_um
+
+
+def nominal(ota, choice) -> float:
+    """Supply current of a choice with every mirror at its nominal ratio, which the
+    mirrors' drain voltages, all above the reference's, only ever raise."""
+    return ota.supply_fingers(choice) * 10.0 + 2 * ota.settings["load_na"]
+
+
+def test_infeasible_just_below_the_least_current(small_tables, feasible):
+    """A supply limit just under the least current found leaves no sizing, and the error names the rows."""
+    ota, choice = feasible
+    settings = ota.settings
+    limit = (nominal(ota, choice) - 1) / (1 - settings["supply_margin"]) + settings["other_supply_na"]
+    tight = small_ota(small_tables, lambda table: supply(table, limit))
+    missed = pga.infeasible(tight, pga.search(tight, 1, 12, 8))
+    assert missed
+    assert all(" short" in line for line in missed)
+
+
+def test_limit_just_past_the_table(small_tables):
+    """Lengths past the table's 16 um make every point fail on the lookups, never clamp."""
+    design = small_design()
+    design["sizing"]["groups"]["load"]["lengths_um"] = [16.5]
+    ota = small_ota(small_tables, design=design)
+    choice = pga.search(ota, 1, 2, 4)
+    missed = pga.infeasible(ota, choice)
+    assert missed and missed[0].startswith("tables:")
+    assert "16.5" in missed[0]
+
+
+# the worst corner
+
+@pytest.mark.parametrize("values, sense, expected", [
+    ({"tt": 61.0, "slow": 58.0}, "min", ("slow", 58.0)),
+    ({"slow": 58.0, "tt": 61.0}, "min", ("slow", 58.0)),
+    ({"tt": 390.0, "slow": 402.0}, "max", ("slow", 402.0)),
+    ({"slow": 402.0, "tt": 390.0}, "max", ("slow", 402.0)),
+])
+def test_worst_in_both_orders(values, sense, expected):
+    assert pga.worst(values, sense) == expected
+
+
+@pytest.mark.parametrize("values, sense", [({}, "min"), ({"tt": math.nan}, "min"), ({"tt": "1"}, "max"), ({"tt": 1.0}, "least")])
+def test_worst_refuses(values, sense):
+    with pytest.raises(KitError):
+        pga.worst(values, sense)
+
+
+@pytest.mark.parametrize("order", [("weak", "strong"), ("strong", "weak")])
+def test_shortfalls_keep_the_worst_corner(small_tables, order):
+    """Two corners on the same tables, one with a quarter of the nulling resistance: the
+    phase margin row reports the corner with the lower margin, whichever comes first."""
+    design = small_design()
+    base = slow_limits()
+    slow = base["corner"][0]
+    base["corner"] = [dict(slow, name=name) for name in order]
+    figures = {"strong": SLOW_PASSIVES, "weak": dict(SLOW_PASSIVES, segment_ohm=SLOW_PASSIVES["segment_ohm"] / 4)}
+    ota = pga.Ota(design, base, {name: small_tables for name in order}, figures, pga.layout_slots(design))
+    choice = pga.Choice(ctail=3, ratio=2, sink=6, pair_length=4.0, pair_fingers=4, load_length=16.0, diode_fingers=1,
+                        second_length=4.0, second_fingers=3, cmfb_length=16.0, cmfb_fingers=2, miller_um=36.5, segments=8)
+    margins = {name: ota.evaluate(choice, name).figures["pm_deg"] for name in order}
+    assert margins["weak"] < margins["strong"]
+
+    ota.rows = [row if row.name != "phase_margin" else pga.Row(row.name, row.figure, "min", 90.0, row.unit, row.why) for row in ota.rows]
+    short, corner, value = ota.shortfalls(choice)["phase_margin"]
+    assert corner == "weak"
+    assert value == pytest.approx(margins["weak"])
+    assert short == pytest.approx(90.0 - margins["weak"])
+
+
+# rows and the loop model
+
+@pytest.mark.parametrize("sense, limit, value, short", [
+    ("min", 60.0, 59.9, 0.1), ("min", 60.0, 60.0, 0.0), ("max", 400.0, 400.1, 0.1), ("max", 400.0, 399.9, 0.0),
+])
+def test_row_shortfall(sense, limit, value, short):
+    row = pga.Row("row", "figure", sense, limit, "", "")
+    assert row.shortfall(value) == pytest.approx(short)
+
+
+def test_row_shortfall_of_nan():
+    assert pga.Row("row", "figure", "min", 1.0, "", "").shortfall(math.nan) == math.inf
+
+
+def test_overshoot_margin():
+    # a two-pole loop with damping 0.5 overshoots by 16.3 % at a phase margin of 51.8 deg
+    overshoot = 100 * math.exp(-math.pi * 0.5 / math.sqrt(1 - 0.25))
+    assert pga.overshoot_margin(overshoot) == pytest.approx(51.83, abs=0.01)
+    assert pga.overshoot_margin(20) == pytest.approx(48.1, abs=0.1)
+    for value in (0, 100, -1):
+        with pytest.raises(KitError):
+            pga.overshoot_margin(value)
+
+
+def two_pole(gain, first, second, sign=1.0):
+    s = 1j * pga.FREQUENCIES
+    return sign * gain / ((1 + s / first) * (1 + s / second))
+
+
+def test_margin_of_two_poles():
+    # unity near 100 kHz with the second pole at 100 kHz: 45 deg by hand, less the first pole's last bit
+    loop = two_pole(1e4, 100 * 1.41421356 / 1.0, 1e5)
+    frequency, margin = pga.margin(loop)
+    unity = 1e5 * math.sqrt((math.sqrt(1 + 4 * (1e4 * 141.421356 / 1e5) ** 2) - 1) / 2)
+    assert frequency == pytest.approx(unity, rel=0.01)
+    expected = 180 - math.degrees(math.atan(unity / 141.421356) + math.atan(unity / 1e5))
+    assert margin == pytest.approx(expected, abs=0.3)
+
+
+def test_margin_refuses_positive_feedback_and_no_crossing():
+    assert pga.margin(two_pole(1e4, 100, 1e5, sign=-1))[1] == -180
+    assert pga.margin(two_pole(0.5, 100, 1e5))[1] == -180
+
+
+def test_stages_gain_by_hand():
+    stages = pga.Stages(gm1=2e-6, r1=1e9, c1=0.3e-12, gm2=2.5e-6, r2=5e8, cc=1e-12, rz=1 / 2.5e-6)
+    low = stages.gain([1e-3], 1e-12)[0]
+    assert low.real == pytest.approx(2e-6 * 2.5e-6 * 1e9 * 5e8, rel=1e-3)
+
+    # between the poles the gain is gm1 / (2 pi f cc)
+    middle = stages.gain([1e3], 1e-12)[0]
+    assert abs(middle) == pytest.approx(2e-6 / (2 * math.pi * 1e3 * 1e-12), rel=0.02)
+
+
+# design table inputs
+
+def test_blocked_fingers(small_tables):
+    ota = small_ota(small_tables)
+    choice = pga.Choice(ctail=3, ratio=2, sink=6, pair_length=4.0, pair_fingers=4, load_length=16.0, diode_fingers=1,
+                        second_length=4.0, second_fingers=3, cmfb_length=16.0, cmfb_fingers=1, miller_um=36.5, segments=8)
+    assert ota.blocked(choice) == ["cmfb_pair"]
+    assert "not shared evenly" in pga.infeasible(ota, choice)[0]
+
+
+def test_layout_slots_count_the_plans():
+    slots = pga.layout_slots(design_table("pga_ota", ROOT))
+    assert slots["tail"] == 6 and slots["sink"] == 3 and slots["pair"] == 4
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda design: design["sizing"].pop("network"), "network"),
+    (lambda design: design["sizing"]["groups"]["pair"].update(fingers=[4, 1]), "least, most"),
+    (lambda design: design["sizing"]["groups"]["pair"].update(lengths_um="4"), "list of numbers"),
+    (lambda design: design["sizing"].update(headroom_mv="50"), "headroom_mv"),
+])
+def test_garbled_design(small_tables, edit, message):
+    design = small_design()
+    edit(design)
+    with pytest.raises(KitError, match=message):
+        ota = small_ota(small_tables, design=design)
+        ota.bounds()
+
+
+def test_missing_row(small_tables):
+    def drop(table):
+        table["spec"] = [row for row in table["spec"] if row["name"] != "noise"]
+
+    with pytest.raises(KitError, match="no row noise"):
+        small_ota(small_tables, drop)
+
+
+def test_missing_tables_of_a_corner(small_tables):
+    design = small_design()
+    with pytest.raises(KitError, match="no device tables"):
+        pga.Ota(design, limits(LIMITS), {"slow": small_tables}, {"slow": SLOW_PASSIVES}, pga.layout_slots(design))
+
+
+# the command on a copy of the project
+
+def project(tmp_path: Path, edit=None) -> Path:
+    root = tmp_path / "project"
+    (root / "signoff").mkdir(parents=True)
+    (root / "blocks" / "pga").mkdir(parents=True)
+    text = LIMITS.read_text()
+    start = text.index("[[corner]]\nname = \"tt\"")
+    end = text.index("[[corner]]\nname = \"slow\"")
+    text = text[:start] + text[end:]
+    start = text.index("[[corner]]\nname = \"fast\"")
+    end = text.index("# binding rows")
+    text = text[:start] + text[end:]
+    (root / "signoff" / "pga.limits.toml").write_text(edit(text) if edit else text)
+    design = (ROOT / "blocks" / "pga" / "design.toml").read_text()
+    for group, lengths in (("pair", "[4, 5.6]"), ("load", "[5.6, 16]"), ("second", "[4, 5.6]"), ("cmfb_pair", "[16]")):
+        header = f"[pga_ota.sizing.groups.{group}]"
+        before, _, after = design.partition(header)
+        line = next(line for line in after.splitlines() if line.startswith("lengths_um"))
+        design = before + header + after.replace(line, f"lengths_um = {lengths}", 1)
+    design = design.replace("finger_um = 0.3", "finger_um = 0.5")
+    design = design.replace("iterations = 60\npopulation = 12", "iterations = 12\npopulation = 8")
+    (root / "blocks" / "pga" / "design.toml").write_text(design)
+    return root
+
+
+def test_size_writes_and_refuses(tmp_path):
+    root = project(tmp_path)
+    assert len(corners(root / "signoff" / "pga.limits.toml")) == 1
+    result, lines, evaluations, runs = pga.size(root, CASES)
+    written = json.loads((root / "blocks" / "pga" / "sizing.json").read_text())
+    assert written == json.loads(json.dumps(result))
+    assert runs == 1 and evaluations > 0
+    assert lines[0].split() == ["figure", "slow"]
+
+    # a supply limit under the least current writes nothing
+    fingers = result["groups"]["sink"]["fingers"]
+    settings = tomllib.loads((root / "blocks" / "pga" / "design.toml").read_text())["pga_ota"]["sizing"]
+    least = 10.0 * (fingers["ref"] + fingers["tail"] + 2 * fingers["sink"] + 2 * fingers["cmfb_tail"]) + 2 * settings["load_na"]
+    limit = (least - 1) / (1 - settings["supply_margin"]) + settings["other_supply_na"]
+    tight = project(tmp_path / "tight", lambda text: text.replace("max = 450", f"max = {limit:.4f}"))
+    with pytest.raises(KitError, match="no sizing meets"):
+        pga.size(tight, CASES)
+    assert not (tight / "blocks" / "pga" / "sizing.json").exists()
+
+
+def test_size_without_tables(tmp_path):
+    root = project(tmp_path)
+    with pytest.raises(KitError, match="run bladesizer gmid"):
+        pga.size(root, tmp_path / "nowhere")
+
+
+def test_passives_against_the_kit_by_hand(tmp_path):
+    """rhigh at 1360 ohm per square and cmim at 1.5 fF/um2 at the typical corner."""
+    corner = corners(LIMITS)[0]
+    assert corner.name == "tt"
+    figures, runs = pga.passives([corner], {"width_um": 0.5, "length_um": 42.0}, tmp_path)
+    assert runs == 1
+    assert figures["tt"]["segment_ohm"] == pytest.approx(1360 * 42 / 0.5, rel=0.25)
+    assert figures["tt"]["cmim_f_per_um2"] == pytest.approx(1.5e-15, rel=0.05)
+
+
+def test_command_knows_only_the_pga(capsys):
+    from bladesizer.cli import main
+
+    assert main(["size", "nokit"]) == 1
+    assert "no solver for block 'nokit'" in capsys.readouterr().err

@@ -1,6 +1,6 @@
 # bladesizer
 
-bladesizer sizes, netlists and draws the sub-microampere analog blocks of a fully analog voice-activity chain on the IHP SG13G2 open PDK at 1.2 V. The chain follows "A 760 nW, 180 nm CMOS Fully-Analog Voice Activity Detection System for Domestic Environment", and the first block is its programmable-gain amplifier (PGA). For each block the tool derives device sizes from the design file, writes the netlists from templates and draws the layout with KLayout's Python module. The `signoff` command then judges the result at every corner of the block's specification table.
+bladesizer sizes, netlists and draws the sub-microampere analog blocks of a fully analog voice-activity chain on the IHP SG13G2 open PDK at 1.2 V. The chain follows "A 760 nW, 180 nm CMOS Fully-Analog Voice Activity Detection System for Domestic Environment", and the first block is its programmable-gain amplifier (PGA). For each block the tool tabulates the kit's transistors at every corner of the block's specification table, sizes the block from that table and its design file, writes the netlists from templates and draws the layout with KLayout's Python module. The `signoff` command then judges the result at every corner.
 
 ## Getting started
 
@@ -8,18 +8,25 @@ On a fresh machine two commands do the whole set-up:
 
 | command | what it does |
 | --- | --- |
-| `make` | creates the Python environment in `.venv`, writes the PGA netlists, draws its layout, runs `bladesizer check` on it and runs `signoff run signoff/pga.toml` |
+| `make` | creates the Python environment in `.venv`, builds the device tables, sizes the PGA's OTA, writes the PGA netlists, draws its layout, runs `bladesizer check` and `bladesizer characterise` on it and runs `signoff run signoff/pga.toml` |
 | `make test` | creates the environment if needed and runs the unit tests with pytest |
 
-The single steps are `make venv`, `make netlist`, `make gds`, `make check`, `make signoff` and `make clean`, which removes `build/`. The blocks that `make netlist`, `make gds` and `make check` handle are listed in the `BLOCKS` variable of the Makefile. The command line is also available directly:
+The single steps are `make venv`, `make gmid`, `make size`, `make netlist`, `make gds`, `make check`, `make characterise`, `make signoff` and `make clean`, which removes `build/`. The blocks that `make netlist`, `make gds` and `make check` handle are listed in the `BLOCKS` variable of the Makefile. The command line is also available directly:
 
 ```
+.venv/bin/python -m bladesizer gmid
+.venv/bin/python -m bladesizer size pga
 .venv/bin/python -m bladesizer netlist pga_ota
 .venv/bin/python -m bladesizer draw pga_ota
 .venv/bin/python -m bladesizer check pga_ota
+.venv/bin/python -m bladesizer characterise pga_ota
 ```
 
+`bladesizer gmid` runs one ngspice job for each transistor type and corner of `signoff/pga.limits.toml`, in parallel over the cores, and writes the device tables `build/gmid/CORNER_DEVICE.npz`. `bladesizer size pga` sizes the OTA from the specification table, the `[pga_ota.sizing]` tables of `blocks/pga/design.toml` and the device tables, and writes `blocks/pga/sizing.json`, which is generated and committed. The netlist and the layout take their sizes from it. An infeasible specification ends the command with the rows that cannot be met, and nothing is written then. `make bench-sizing` compares the solver's count of model evaluations with a plain grid sweep over the same variables.
+
 `bladesizer check` runs the project's own checks of a cell, which `signoff` does not make. The symmetry check maps the netlist onto itself under the net pairs of the two halves that `[CELL.checks]` in design.toml names, and fails on any device without a mirror partner of the same model and sizes. The centroid check takes the units of each common-centroid group from the layout generator's placement and fails when two members' centroids lie further apart than `centroid_um`. The command exits non-zero on a miss and on any input it cannot read.
+
+`bladesizer characterise pga_ota` (also `make characterise`) simulates the schematic netlist at every corner of `signoff/pga.limits.toml`, prints each figure and branch current beside the prediction in `blocks/pga/sizing.json` and exits non-zero when a branch current lies more than 10 % from its prediction or a simulation fails.
 
 ## Requirements
 
@@ -46,15 +53,15 @@ The files `signoff/*.limits.toml` are exact copies of the locked specification t
 rsync -rl --exclude pending ../shared/lock/ .
 ```
 
-CI runs `.ci/run`, which installs what is missing, runs the unit tests, regenerates every netlist and layout, fails when a committed netlist under `blocks/` differs from the regenerated one or a cell fails `bladesizer check`, and runs the sign-off.
+CI runs `.ci/run`, which installs what is missing, runs the unit tests, builds the device tables, sizes the OTA and regenerates every netlist and layout. It fails when the committed sizing or a committed netlist under `blocks/` differs from the regenerated one, or when a cell fails `bladesizer check` or `bladesizer characterise`, and then runs the sign-off.
 
 ## Repository layout
 
 | path | contents |
 | --- | --- |
-| `bladesizer/` | the tool: kit facts, ngspice runner, sizing, netlist writer and reader, layout generator, own checks |
-| `blocks/BLOCK/` | `design.toml` and the generated netlists, which are committed |
+| `bladesizer/` | the tool: kit facts, ngspice runner, device tables, sizing solver, netlist writer and reader, layout generator, own checks, characterisation |
+| `blocks/BLOCK/` | `design.toml` and the generated `sizing.json` and netlists, which are committed |
 | `benches/BLOCK/` | ngspice testbench decks |
 | `signoff/` | sign-off configuration, locked limits files and the pending list |
-| `tests/` | unit tests, with the planted-fault patches under `tests/faults/` |
+| `tests/` | unit tests, with their inputs under `tests/cases/` (among them small device tables) and the planted-fault patches under `tests/faults/` |
 | `doc/` | design notes |
