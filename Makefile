@@ -34,7 +34,7 @@ size: venv
 	$(PY) -m bladesizer size pga
 
 bench-sizing: venv
-	$(PY) -m bladesizer.sizing.bench
+	$(PY) -m bladesizer.sizing.bench $(BENCH_ARGS)
 
 signoff:
 	signoff run $(SIGNOFF)

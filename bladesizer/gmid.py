@@ -37,8 +37,10 @@ METADATA = ("device", "corner", "process", "temp", "kit", "version")
 EXPONENTIAL = ("id", "gm", "gds", "gmb", "sid", "sfl")
 
 # every node of the deck is driven by a source, so tolerances only steer the solver;
-# abstol below 1e-14 sends each sweep point through gmin and source stepping
-OPTIONS = ".option gmin=1e-15 abstol=1e-14"
+# abstol below 1e-14 sends each sweep point through gmin and source stepping.
+# gmin stays at ngspice's default, which the benches use too, because the cold
+# slow PMOS sweeps hang in the transient operating point with a smaller one
+OPTIONS = ".option gmin=1e-12 abstol=1e-14"
 
 
 class TableError(KitError):
@@ -254,11 +256,15 @@ def table_name(model: str, corner_name: str) -> str:
 
 
 def build(limits_path=DEFAULT_LIMITS, out=DEFAULT_FOLDER, corner_names=None, devices=None, grid=None,
-          workers=None, runs=None, dtype=np.float64, report=None) -> list[Path]:
+          workers=None, runs=None, dtype=np.float64, report=None, crossings=()) -> list[Path]:
     grid = grid or Grid()
     out = Path(out)
     runs = Path(runs) if runs is not None else DEFAULT_FOLDER / "run"
-    available = read_corners(limits_path)
+    available = read_corners(limits_path) + list(crossings)
+    names = [corner.name for corner in available]
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise TableError(f"a crossing takes the name of a corner: {', '.join(repeated)}")
     kit_name = DEFAULT_KIT
     kit = find_kit(kit_name)
 
@@ -605,8 +611,14 @@ def command(arguments) -> list[Path]:
         print(f"{path}: {model} at {corner.name} ({corner.process}, {corner.temp:g} C), "
               f"L x finger x VSB x VDS x VGS = {counts}", flush=True)
 
+    # the sizing solver's crossings, beside the corners of the limits file
+    crossings = []
+    if not arguments.no_crossings:
+        from .sizing.pga import crossing_corners
+        crossings = crossing_corners(Path.cwd())
+
     started = time.monotonic()
     written = build(arguments.limits, arguments.out, arguments.corner, arguments.device, grid, arguments.jobs,
-                    dtype=np.float32 if arguments.float32 else np.float64, report=report)
+                    dtype=np.float32 if arguments.float32 else np.float64, report=report, crossings=crossings)
     print(f"{len(written)} tables in {time.monotonic() - started:.0f} s")
     return written

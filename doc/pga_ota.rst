@@ -44,7 +44,9 @@ Device tables
 -------------
 
 ``bladesizer gmid`` sweeps sg13_lv_nmos and sg13_lv_pmos at the three corners
-of the PGA's specification, one ngspice job a device and corner. Every table
+of the PGA's specification and at the two crossings of
+``[[pga_ota.sizing.crossing]]`` (ss at 1.08 V and -40 C, ff at 1.32 V and
+85 C), one ngspice job a device and corner. Every table
 point is one finger of a tabulated width, because the kit's lv devices do not
 scale with finger width, and every matched or mirrored group is drawn in
 fingers of one width.
@@ -119,18 +121,24 @@ common mode sits above vcm by the difference of their gate-source voltages.
 The small-signal model is the two-stage Miller OTA with its nulling resistor,
 solved by nodal analysis over frequency, with the capacitances of the tables
 at the first-stage outputs and at the outputs. The MIM capacitance and the
-rhigh segment come from one ngspice run a corner. Each of the five codes
-loads the outputs with the feedback network's capacitors above its upper
-corner, where R_I isolates the selected input capacitors from the source and
-the parked ones stay in series with them. The common-mode loop is the same
-OTA driven by the sense pairs through the mirror, with the pole of the CMFB
+rhigh segment come from one ngspice run a corner. At each of the five codes
+the loop runs through the feedback network of the loop bench: C_F with the
+switched resistor's mean value for a 200 Hz lower corner, the virtual ground
+with the pair's gates and C_I, and beyond C_I the parked units and R_I. The
+network sets both the feedback factor and the load on the outputs at every
+frequency. At the 12 dB and 6 dB codes nothing is parked, R_I alone ends C_I
+above the upper corner, and the outputs carry little more than their 1 pF,
+so these codes cross unity highest. The common-mode loop is the same OTA
+driven by the sense pairs through the mirror, with the pole of the CMFB
 diode. The input noise integrates the pair's and the loads' PSP noise
 densities over the noise row's band. The PMOS's gds is never taken below the
 NMOS's at the same length and current density, so the predicted open-loop
 gain is about 15 dB below the simulated one.
 
-Each corner's model must hold the rows below. The phase margins read the
-lowest margin over the falling unity crossings, as the loop bench does.
+Each corner's model must hold the rows below. The crossings hold the
+phase margin, common-mode, gain, slew and headroom rows, and leave the supply
+and noise rows to the corners. The phase margins read the lowest margin over
+the falling unity crossings, as the loop bench does.
 
 .. list-table::
    :header-rows: 1
@@ -163,9 +171,10 @@ lowest margin over the falling unity crossings, as the loop bench does.
      - VDS above 2 I_D / g_m in every branch, the outputs swinging 100 mV
      - at least 50 mV
 
-The corners' tables miss the common-mode rows' other temperatures. The first
-OTA of this topology overshot by 16.6 % at ff and 85 C with a model margin of
-62 deg at the fast corner, which sets the common-mode margin of 14 deg.
+The common-mode loop has more poles than the two of the overshoot formula.
+The first OTA of this topology overshot by 16.6 % at ff and 85 C, where the
+model gives it a common-mode margin of 64 deg, which sets the margin of
+14 deg.
 
 The search is scipy's differential evolution over the whole numbers, with the
 seed, the count of iterations and the population of ``[pga_ota.sizing.search]``.
@@ -181,8 +190,9 @@ Predicted and simulated
 ``bladesizer characterise pga_ota`` simulates the schematic netlist at the
 three corners and compares it with the predictions in sizing.json. It fails
 when a branch current lies more than 10 % from its prediction. In this release
-every one of the 54 branch currents lies within 2.2 % (xm7 at the slow corner
-is the worst), and the figures compare as below (the predicted figure first).
+every one of the 54 branch currents lies within 2.2 % (xmsinkp at the slow
+corner is the worst), and the figures compare as below (the predicted figure
+first).
 
 .. list-table::
    :header-rows: 1
@@ -192,35 +202,37 @@ is the worst), and the figures compare as below (the predicted figure first).
      - slow
      - fast
    * - supply current (nA)
-     - 385.8 / 383.0
-     - 390.2 / 383.3
-     - 383.4 / 382.5
+     - 386.5 / 383.7
+     - 390.9 / 383.9
+     - 383.9 / 383.1
    * - open-loop gain (dB)
-     - 57.6 / 72.4
-     - 51.8 / 68.0
-     - 63.5 / 77.6
+     - 56.0 / 70.7
+     - 50.1 / 66.3
+     - 62.0 / 76.0
    * - UGF at -12 dB (kHz)
-     - 239.8 / 249.6
-     - 176.8 / 182.3
-     - 353.4 / 372.0
+     - 164.9 / 171.9
+     - 119.3 / 123.8
+     - 248.7 / 261.7
    * - phase margin at -12 dB (deg)
-     - 81.8 / 85.7
-     - 84.0 / 87.1
-     - 78.9 / 83.4
+     - 89.9 / 92.5
+     - 91.5 / 93.0
+     - 87.9 / 91.3
    * - input noise, 300 Hz to 6.8 kHz (uVrms)
-     - 13.87 / 13.98
-     - 16.46 / 16.74
-     - 10.81 / 10.85
+     - 13.89 / 14.02
+     - 16.44 / 16.75
+     - 10.89 / 10.93
    * - output common mode at -12 dB (mV)
-     - 3.33 / 3.57
-     - 5.16 / 5.04
-     - 1.90 / 2.17
+     - 3.04 / 3.30
+     - 4.53 / 4.60
+     - 1.76 / 2.00
 
-The solver's own figures beyond these, at the three corners: lowest phase
-margin over the codes 74.5, 81.6 and 65.9 deg, common-mode margin 68.6, 72.7
-and 64.1 deg, PGA input noise 24.4, 26.8 and 21.8 uVrms, loop gain at 5 kHz
-13.3, 10.0 and 19.1, least headroom 153, 125 and 178 mV (the load in every
-case).
+The solver's own figures beyond these, at the three corners and the cold and
+the hot crossing: lowest phase margin over the codes 88.6, 90.2, 86.9, 62.7
+and 68.5 deg, common-mode margin 76.5, 79.8, 72.5, 84.8 and 64.1 deg, PGA
+input noise 24.4, 26.8 and 21.8 uVrms at the corners, loop gain at 5 kHz 7.6,
+5.6 and 11.0, least headroom 184, 160, 205, 215 and 58 mV. The hot crossing
+holds the loads closest to the edge of saturation, and the cold one the
+phase margin of the 12 dB and 6 dB codes.
 
 Common-mode feedback
 --------------------
@@ -248,26 +260,26 @@ sense devices of 4/1 um in weak inversion, a sign-off run during the change
 (not kept) showed the step overshooting by 21.7 % at ff and 85 C after
 extraction.
 
-The sense devices are therefore narrow and long, 0.3/16 um with 2 fingers,
-where 15 nA is moderate inversion. The device tables give a gm/ID of 22.8 /V
-for a sense device against 32.6 /V for an input device at the typical
-corner, so 2 g_m5 / g_m1 is about 0.35 and the common-mode crossover falls by
-about a third.
+The sense devices are therefore narrow and long, 0.3/11.3 um with 2 fingers,
+where 15 nA is moderate inversion. The device tables give a gm/ID of 24.6 /V
+for a sense device against 32.4 /V for an input device at the typical
+corner, so 2 g_m5 / g_m1 is about 0.38 and the common-mode crossover sits
+well below the differential one.
 
 The price is a larger common-mode offset. The loop settles where the sense
 pairs deliver exactly what the load mirror asks, so a current error in the
 mirror or the tails shows at the outputs divided by g_m5. The drain of a load
-sits about 0.3 V below vdd and that of its diode about 0.45 V, so the diode
-carries about 33.4 nA instead of 30 nA at the typical corner, and the
-output-side sense devices about 16.7 nA against 15.5 nA for the vcm side. The
-solver's model, which follows these drain voltages through the tables, puts
-the outputs 3.3, 5.2 and 1.9 mV above vcm at the three corners, and the
-schematic gives 3.6, 5.0 and 2.2 mV.
+sits one second-stage gate-source voltage below vdd, and that of its diode a
+diode voltage below, so the diode carries about 33.5 nA instead of 30 nA at
+the typical corner, and the output-side sense devices about 16.7 nA against
+15.5 nA for the vcm side. The solver's model, which follows these drain
+voltages through the tables, puts the outputs 3.0, 4.5 and 1.8 mV above vcm
+at the three corners, and the schematic gives 3.3, 4.6 and 2.0 mV.
 
 The second pole of the common-mode loop sits on the diode's gate, g_m7 over the
-gate capacitance of the diode and both loads, well above the crossover for the
-diode's 30 nA and the mirror ratio of 2. Each output carries the gate of one
-sense device, 9.6 um2, and no DC current.
+gate capacitance of the diode and both loads, 220 to 270 kHz in the model for
+the diode's 30 nA and the mirror ratio of 2. Each output carries the gate of
+one sense device, 6.8 um2, and no DC current.
 
 Sizes
 -----
@@ -275,7 +287,8 @@ Sizes
 The solver keeps the currents of the hand sizing before it: a tail of
 120 nA, output sinks of 60 nA, which the slew row asks for, and CMFB tails of
 30 nA. It trades the input pair's and the second stage's area and the Miller
-capacitor down to the noise, phase margin and loop gain rows.
+capacitor down to the noise, phase margin and loop gain rows, and doubles the
+loads and diodes, so that the loads stay saturated at the hot crossing.
 
 .. list-table::
    :header-rows: 1
@@ -290,33 +303,33 @@ capacitor down to the noise, phase margin and loop gain rows.
      - 1, 12, 6 + 6, 3 + 3
    * - input pair
      - nmos
-     - 4/2
-     - 4 units of 2 a side
+     - 4/1
+     - 4 units of 3 a side
    * - loads, CMFB diodes
      - pmos
      - 0.5/11.3
-     - 2 + 2, 1 + 1
+     - 4 + 4, 2 + 2
    * - second stage
      - pmos
      - 4/1
      - 1 a side
    * - CMFB pairs
      - nmos
-     - 0.3/16
+     - 0.3/11.3
      - 2 a device, 4 devices
    * - Miller capacitors
      - cap_cmim
-     - 26.5 x 26.5
+     - 34 x 34
      - 2
    * - nulling resistors
      - rhigh
      - 0.5/42
-     - 13 in series a side
+     - 10 in series a side
 
 Layout
 ------
 
-The cell is 209.5 um wide and 66.2 um high (13870 um2). The two halves are
+The cell is 214.3 um wide and 66.2 um high (14188 um2). The two halves are
 mirror images about the vertical axis. The input pair is a common-centroid
 array, ABBA over two rows with a dummy finger at each end of every row, inside
 a closed ptap ring tied to vss. The CMFB pairs share one ptap ring below it,
@@ -344,7 +357,7 @@ the net pairs of the two halves (inp and inn, outp and outn, n1p and n1n, zp
 and zn, the inner nets of the nulling strings, ctailp and ctailn). It also
 holds five common-centroid groups to 0.1 um between their members' centroids:
 the input pair, each CMFB pair, the first-stage loads, and the tail with the
-reference. In ``make check`` of this release every one of the 52 devices has a
+reference. In ``make check`` of this release every one of the 46 devices has a
 mirror partner, and the centroids of every group coincide.
 
 Benches
@@ -403,48 +416,48 @@ outside -180 to 180 deg prints -180.
      - fast
    * - ota_supply_current (nA)
      - at most 400
-     - 383.0
-     - 383.3
-     - 382.5
+     - 383.7
+     - 383.9
+     - 383.1
    * - ota_dc_gain (dB)
      - at least 60
-     - 72.4
-     - 68.0
-     - 77.6
+     - 70.7
+     - 66.3
+     - 76.0
    * - ota_ugf (kHz), -12 dB network
      - at least 50
-     - 243.5
-     - 178.6
-     - 360.4
+     - 169.2
+     - 122.1
+     - 256.8
    * - ota_phase_margin (deg), -12 dB network
      - at least 60
-     - 82.4
-     - 84.5
-     - 79.3
+     - 90.2
+     - 91.3
+     - 88.3
    * - ota_phase_margin_codes (deg), every code
      - at least 60
-     - 81.7
-     - 83.5
-     - 79.2
+     - 88.6
+     - 89.6
+     - 87.1
    * - ota_output_cm (mV), every code, -40 to 85 C
      - within 20
-     - 4.7
-     - 5.0
-     - 4.8
+     - 4.3
+     - 4.6
+     - 4.2
    * - ota_output_cm_mismatch (mV), 40 samples
      - within 20
-     - -3.5 to 7.7
+     - 0.3 to 7.9
      -
      -
    * - ota_cm_overshoot (%), every code, -40 to 85 C
      - at most 20
-     - 7.4
-     - 5.7
-     - 17.3
+     - 3.3
+     - 1.9
+     - 11.8
    * - ota_gain_step (ms), with the hold
      - at most 5
      - 0.21
-     - 0.21
+     - 0.20
      - 0.21
 
 Crossings
@@ -467,94 +480,93 @@ below at each corner and temperature, the worst code each.
      - overshoot (%)
      - gain step (ms)
    * - tt, -40 C
-     - 375.7
-     - 75.6
-     - 454.7
-     - 75.5
-     - 64.9
-     - 2.5
-     - 2.0
+     - 376.1
+     - 73.9
+     - 341.8
+     - 86.6
+     - 79.4
+     - 2.3
+     - 0.7
      - 0.22
    * - tt, 27 C
-     - 383.0
-     - 72.4
-     - 243.5
-     - 82.4
-     - 81.7
-     - 3.6
-     - 1.7
+     - 383.7
+     - 70.7
+     - 169.2
+     - 90.2
+     - 88.6
+     - 3.3
+     - 1.6
      - 0.21
    * - tt, 85 C
-     - 390.0
-     - 70.0
-     - 158.2
-     - 76.7
-     - 74.5
-     - 4.7
-     - 7.4
+     - 390.8
+     - 68.4
+     - 109.5
+     - 81.1
+     - 78.9
+     - 4.3
+     - 3.3
      - 0.21
    * - ss 1.08 V, -40 C
-     - 368.2
-     - 73.4
-     - 516.3
-     - 69.2
-     - 55.9
-     - 2.8
-     - 5.7
+     - 368.4
+     - 71.8
+     - 409.3
+     - 80.2
+     - 67.2
+     - 2.5
+     - 0.2
      - 0.21
    * - ss 1.08 V, 27 C
-     - 376.3
-     - 70.3
-     - 290.1
-     - 83.0
-     - 80.2
-     - 4.0
-     - 1.1
+     - 376.8
+     - 68.6
+     - 208.8
+     - 92.9
+     - 92.9
+     - 3.6
+     - 0.9
      - 0.21
    * - ss 1.08 V, 85 C
-     - 383.3
-     - 68.0
-     - 178.6
-     - 84.5
-     - 83.5
-     - 5.0
-     - 2.0
-     - 0.21
-   * - ff 1.32 V, -40 C
-     - 382.5
-     - 77.6
-     - 360.4
-     - 79.3
-     - 79.2
-     - 2.2
+     - 383.9
+     - 66.3
+     - 122.1
+     - 91.3
+     - 89.6
      - 4.6
+     - 1.9
+     - 0.20
+   * - ff 1.32 V, -40 C
+     - 383.1
+     - 76.0
+     - 256.8
+     - 88.3
+     - 87.1
+     - 2.0
+     - 1.3
      - 0.21
    * - ff 1.32 V, 27 C
-     - 389.0
-     - 74.4
-     - 201.6
-     - 73.9
-     - 71.4
-     - 3.2
-     - 11.4
+     - 389.8
+     - 72.8
+     - 141.6
+     - 78.5
+     - 75.9
+     - 3.0
+     - 5.9
      - 0.21
    * - ff 1.32 V, 85 C
-     - 404.0
-     - 70.7
-     - 150.0
-     - 64.2
-     - 62.2
-     - 4.8
-     - 17.3
+     - 404.9
+     - 70.0
+     - 108.3
+     - 67.1
+     - 65.5
+     - 4.2
+     - 11.8
      - 0.21
 
-Over 40 mismatch samples at tt the output common mode lies between -4.4 and
-6.5 mV at -40 C, -3.5 and 7.7 mV at 27 C and -2.6 and 9.0 mV at 85 C, with a
-standard deviation near 2.4 mV. Two crossings are weak. Hot and fast silicon
-draws 404.0 nA, past the 400 nA of the stretch row, and overshoots by 17.3 %
-in common mode. Cold and slow silicon raises g_m1 and the unity-gain frequency
-to 516 kHz, and the lowest phase margin over the codes falls to 55.9 deg
-against the stretch row's 60. The solver holds its rows at the corners' own
-temperatures only, where its smaller Miller capacitor leaves margin, while
-the hand sizing before it gave 73.0 deg at that crossing. Both stay on the
-crossings study of ``signoff/pending``.
+Over 40 mismatch samples at tt the output common mode lies between -1.0 and
+6.8 mV at -40 C, 0.3 and 7.9 mV at 27 C and 1.6 and 8.8 mV at 85 C, with a
+standard deviation near 1.7 mV. Hot and fast silicon is the weak crossing. It
+draws 404.9 nA, past the 400 nA of the stretch row, which the solver holds at
+the corners only, and overshoots by 11.8 % in common mode. The solver holds
+the loops at the cold and the hot crossing, so the lowest phase margin over
+the codes stays at 65.5 deg or more everywhere (a sizing held at the corners
+alone gave 55.9 deg at ss and -40 C in a run during the change, not kept).
+The supply current stays on the crossings study of ``signoff/pending``.

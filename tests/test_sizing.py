@@ -198,12 +198,27 @@ def test_margin_refuses_positive_feedback_and_no_crossing():
 
 def test_stages_gain_by_hand():
     stages = pga.Stages(gm1=2e-6, r1=1e9, c1=0.3e-12, gm2=2.5e-6, r2=5e8, cc=1e-12, rz=1 / 2.5e-6)
-    low = stages.gain([1e-3], 1e-12)[0]
+    load = lambda frequency: 2j * math.pi * frequency * 1e-12
+    low = stages.gain([1e-3], load(1e-3))[0]
     assert low.real == pytest.approx(2e-6 * 2.5e-6 * 1e9 * 5e8, rel=1e-3)
 
     # between the poles the gain is gm1 / (2 pi f cc)
-    middle = stages.gain([1e3], 1e-12)[0]
+    middle = stages.gain([1e3], load(1e3))[0]
     assert abs(middle) == pytest.approx(2e-6 / (2 * math.pi * 1e3 * 1e-12), rel=0.02)
+
+
+def test_network_by_hand(small_tables):
+    """Far above the upper corner r_i is open: at -12 dB (c_i 4 pF, 12 pF parked, c_f 16 pF)
+    the virtual ground sees 3 pF in series, so beta is 16/19 and the output carries 16 x 3/19 pF."""
+    ota = small_ota(small_tables)
+    beta, load = ota.network_at([1e8], 4, 16, 0.0)
+    assert beta[0].real == pytest.approx(16 / 19, rel=1e-3)
+    assert (load[0] / (2j * math.pi * 1e8)).real == pytest.approx(16e-12 * 3 / 19, rel=1e-3)
+    assert ota.network_capacitance(4, 16, 0.0) == pytest.approx(16e-12 * 3 / 19)
+
+    # far below the lower corner the switched resistor closes the loop in full
+    beta, _ = ota.network_at([1e-3], 4, 16, 0.0)
+    assert abs(beta[0]) == pytest.approx(1.0, rel=1e-3)
 
 
 # design table inputs
@@ -270,6 +285,10 @@ def project(tmp_path: Path, edit=None) -> Path:
         line = next(line for line in after.splitlines() if line.startswith("lengths_um"))
         design = before + header + after.replace(line, f"lengths_um = {lengths}", 1)
     design = design.replace("finger_um = 0.3", "finger_um = 0.5")
+
+    # the small table holds the slow corner alone, so the crossings go
+    start = design.index("[[pga_ota.sizing.crossing]]")
+    design = design[:start] + design[design.index("[pga_ota.sizing.search]"):]
     design = design.replace("iterations = 60\npopulation = 12", "iterations = 12\npopulation = 8")
     (root / "blocks" / "pga" / "design.toml").write_text(design)
     return root
@@ -316,3 +335,43 @@ def test_command_knows_only_the_pga(capsys):
 
     assert main(["size", "nokit"]) == 1
     assert "no solver for block 'nokit'" in capsys.readouterr().err
+
+
+def test_crossings_hold_the_loops_only(small_tables):
+    """A crossing on the same tables holds the loop, headroom and slew rows and leaves supply and noise to the corners."""
+    design = small_design()
+    base = slow_limits()
+    hot = corners(LIMITS)[2]
+    crossing = type(hot)(name="slow_again", process="ss", vdd=1.08, temp=85, res="wcs", cap="wcs")
+    ota = pga.Ota(design, base, {"slow": small_tables, "slow_again": small_tables},
+                  {"slow": SLOW_PASSIVES, "slow_again": SLOW_PASSIVES}, pga.layout_slots(design), [crossing])
+    choice = pga.Choice(ctail=3, ratio=2, sink=6, pair_length=4.0, pair_fingers=4, load_length=16.0, diode_fingers=1,
+                        second_length=4.0, second_fingers=3, cmfb_length=16.0, cmfb_fingers=2, miller_um=36.5, segments=8)
+    rows = ota.evaluate(choice, "slow_again").rows
+    assert "supply_current" not in rows and "noise" not in rows and "f_high" not in rows
+    assert {"phase_margin", "phase_margin_codes", "cm_overshoot", "headroom", "slew", "dc_gain"} <= set(rows)
+    assert set(ota.evaluate(choice, "slow").rows) == {row.name for row in ota.rows}
+
+    result = pga.sizing(ota, choice)
+    assert set(result["predicted"]) == {"slow"} and set(result["crossings"]) == {"slow_again"}
+
+
+def test_crossing_may_not_take_a_corner_name(small_tables):
+    design = small_design()
+    slow = corners(LIMITS)[1]
+    with pytest.raises(KitError, match="takes the name of a corner"):
+        pga.Ota(design, slow_limits(), {"slow": small_tables}, {"slow": SLOW_PASSIVES}, pga.layout_slots(design), [slow])
+
+
+@pytest.mark.parametrize("text, message", [
+    ('[[pga_ota.sizing.crossing]]\nname = "cold"\nprocess = "xx"\nvdd = 1.08\ntemp = -40\n', "unknown process"),
+    ('[[pga_ota.sizing.crossing]]\nname = "cold"\nprocess = "ss"\ntemp = -40\n', "crossing cold"),
+])
+def test_garbled_crossing(tmp_path, text, message):
+    root = project(tmp_path)
+    path = root / "blocks" / "pga" / "design.toml"
+    design = path.read_text()
+    end = design.index("[pga_ota.sizing.search]")
+    path.write_text(design[:end] + text + "\n" + design[end:])
+    with pytest.raises(KitError, match=message):
+        pga.crossing_corners(root)

@@ -81,6 +81,7 @@ class Row:
     limit: float
     unit: str
     why: str
+    crossings: bool = False
 
     def shortfall(self, value: float) -> float:
         """How far value falls short of the limit, 0 when it holds."""
@@ -106,11 +107,12 @@ class Stages:
     rz: float
 
     def gain(self, frequency, load):
-        """Differential gain A(j 2 pi f) with the output loaded by load farads."""
+        """Differential gain A(j 2 pi f) with the output loaded by the admittance load
+        (siemens, at each frequency)."""
         s = 2j * np.pi * np.asarray(frequency, dtype=float)
         c1, cc, rz = self.c1, self.cc, self.rz
         y1 = 1 / self.r1 + s * c1
-        y2 = 1 / self.r2 + s * load
+        y2 = 1 / self.r2 + load
 
         # the miller branch: cc in series with rz between n1 and the output
         yc = s * cc / (1 + s * rz * cc)
@@ -239,12 +241,17 @@ class Figures:
 class Ota:
     """First-order model of pga_ota from its design table and the corners' device tables."""
 
-    def __init__(self, design: dict, limits: dict, tables: dict, passives: dict, slots: dict):
+    def __init__(self, design: dict, limits: dict, tables: dict, passives: dict, slots: dict, crossings=()):
         self.design = design
         self.settings = _table(design, "sizing")
         self.groups = {name: _table(self.settings, "groups", name) for name in GROUPS}
         self.network = _table(self.settings, "network")
         self.corners = {corner.name: corner for corner in _corners(limits)}
+        self.crossings = [corner.name for corner in crossings]
+        for corner in crossings:
+            if corner.name in self.corners:
+                raise KitError(f"crossing {corner.name} takes the name of a corner")
+            self.corners[corner.name] = corner
         for what, given in (("device tables", tables), ("passive figures", passives)):
             missing = sorted(set(self.corners) - set(given))
             if missing:
@@ -279,17 +286,17 @@ class Ota:
             Row("f_high", "loop_gain_f_high", "min", _number(settings, "corner_loop_gain"), "",
                 f"loop gain at the row's {rows['f_high']['min']:g} Hz at the 12 dB setting"),
             Row("phase_margin", "pm_deg", "min", rows["phase_margin"]["min"] + pm_margin, "deg",
-                f"the row's {rows['phase_margin']['min']:g} deg and a margin of {pm_margin:g}"),
+                f"the row's {rows['phase_margin']['min']:g} deg and a margin of {pm_margin:g}", True),
             Row("phase_margin_codes", "pm_codes_deg", "min", rows["phase_margin_codes"]["min"] + pm_margin, "deg",
-                f"the row's {rows['phase_margin_codes']['min']:g} deg and a margin of {pm_margin:g}"),
+                f"the row's {rows['phase_margin_codes']['min']:g} deg and a margin of {pm_margin:g}", True),
             Row("cm_overshoot", "cm_pm_deg", "min", overshoot_margin(overshoot) + _number(settings, "cm_pm_margin_deg"), "deg",
-                f"the common-mode margin of a two-pole loop that overshoots by the row's {overshoot:g} %, and a margin"),
-            Row("dc_gain", "dc_gain_db", "min", _number(settings, "dc_gain_db"), "dB", "the open-loop gain of the design table"),
+                f"the common-mode margin of a two-pole loop that overshoots by the row's {overshoot:g} %, and a margin", True),
+            Row("dc_gain", "dc_gain_db", "min", _number(settings, "dc_gain_db"), "dB", "the open-loop gain of the design table", True),
             Row("slew", "slew_mv_per_us", "min", 2 * math.pi * rows["f_high"]["min"] * _number(settings, "swing_mv") * 1e-6
                 * _number(settings, "slew_factor"), "mV/us",
-                f"the output sink's slew rate against {_number(settings, 'slew_factor'):g} times the steepest slope of the swing at the row's {rows['f_high']['min']:g} Hz"),
+                f"the output sink's slew rate against {_number(settings, 'slew_factor'):g} times the steepest slope of the swing at the row's {rows['f_high']['min']:g} Hz", True),
             Row("headroom", "headroom_mv", "min", _number(settings, "headroom_mv"), "mV",
-                "drain-source voltage above 2 I_D / g_m in every branch"),
+                "drain-source voltage above 2 I_D / g_m in every branch", True),
         ], float(rows["f_high"]["min"])
 
     # search space
@@ -426,39 +433,30 @@ class Ota:
         stages = Stages(gm1, 1 / (gds1 + gds3), c1, gm9, 1 / (gds9 + gds_out), cc, rz)
         dc_gain = gm1 / (gds1 + gds3) * gm9 / (gds9 + gds_out)
 
-        # the five codes' loops, with the network's capacitors above its upper corner,
-        # where r_i isolates the selected input capacitors from the source
-        network = self.network
-        bank = _number(network, "ci_bank_pf") * 1e-12
+        # the five codes' loops through the pga's feedback network
         load_c = _number(settings, "load_pf") * 1e-12
         c_gate = pair.gate_capacitance * w1
         ratio = load.gm * w3 / (diode.gm * w7)
         c_cmfb = diode.gate_capacitance * w7 + diode.drain_capacitance * w7 + 2 * load.gate_capacitance * w3 + 2 * sense.drain_capacitance * w5
         diode_pole = diode.gm * w7 / (c_cmfb + wiring) / (2 * math.pi)
-        betas, loads = [], []
-        for ci, cf in zip(_number_list(network, "ci_pf"), _number_list(network, "cf_pf"), strict=True):
-            ci, cf = ci * 1e-12, cf * 1e-12
-            parked = bank - ci
-            c_ground = c_gate + (ci * parked / (ci + parked) if parked > 0 else 0.0)
-            betas.append(cf / (cf + c_ground))
-            loads.append(load_c + cf * c_ground / (cf + c_ground) + c_out)
-        gains = stages.gain(FREQUENCIES, np.array(loads)[:, None])
-        loops = np.array(betas)[:, None] * gains
+        codes = self.codes()
+        betas, loads = zip(*(self.network_at(FREQUENCIES, ci, cf, c_gate) for ci, cf in codes))
+        gains = stages.gain(FREQUENCIES, 2j * np.pi * FREQUENCIES * (load_c + c_out) + np.array(loads))
+        loops = np.array(betas) * gains
         commons = ratio * sense.gm * w5 / gm1 * gains / (1 + 1j * FREQUENCIES / diode_pole)
         phases = np.unwrap(np.angle(np.concatenate([loops, commons])), axis=1)
-        count = len(loads)
-        codes = []
+        count = len(codes)
+        margins = []
         for code in range(count):
             ugf, pm = margin(loops[code], FREQUENCIES, phases[code])
-            codes.append((ugf, pm, margin(commons[code], FREQUENCIES, phases[count + code])[1]))
+            margins.append((ugf, pm, margin(commons[code], FREQUENCIES, phases[count + code])[1]))
+        codes = margins
 
-        # loop gain at the lowest upper corner of the 12 dB setting, r_i and c_i in full
-        ci, cf = _number_list(network, "ci_pf")[0] * 1e-12, _number_list(network, "cf_pf")[0] * 1e-12
-        omega = 2 * math.pi * self.f_high_hz
-        branch = _number(network, "r_i_mohm") * 1e6 + 1 / (1j * omega * ci)
-        ground = 1 / (1 / branch + 1j * omega * c_gate)
-        beta_high = abs(ground / (ground + 1 / (1j * omega * cf)))
-        loop_high = beta_high * abs(stages.gain([self.f_high_hz], load_c + c_out)[0])
+        # loop gain at the lowest upper corner of the 12 dB setting
+        ci, cf = _number_list(self.network, "ci_pf")[0] * 1e-12, _number_list(self.network, "cf_pf")[0] * 1e-12
+        beta_high, load_high = self.network_at(np.array([self.f_high_hz]), ci * 1e12, cf * 1e12, c_gate)
+        load_high = 2j * np.pi * self.f_high_hz * (load_c + c_out) + load_high
+        loop_high = abs(beta_high[0] * stages.gain([self.f_high_hz], load_high)[0])
 
         # input noise of the OTA, both sides, over the noise row's band; the pga's
         # noise gain at 12 dB is (c_i + c_f + c_gate) / c_i
@@ -485,7 +483,7 @@ class Ota:
             "noise_pga_uvrms": pga_noise,
             "loop_gain_f_high": loop_high,
             "headroom_mv": min(headroom.values()) * 1e3,
-            "slew_mv_per_us": sink / (max(loads) + cc) * 1e-3,
+            "slew_mv_per_us": sink / (max(self.network_capacitance(ci, cf, c_gate) for ci, cf in self.codes()) + load_c + c_out + cc) * 1e-3,
             "miller_pf": cc * 1e12,
             "nulling_mohm": rz * 1e-6,
             "gm1_us": gm1 * 1e6,
@@ -505,9 +503,37 @@ class Ota:
         }
         result.branches = {name: value * 1e9 for name, value in branches.items()}
         values = {**result.figures, **result.model}
-        result.rows = {row.name: (values[row.figure], row.shortfall(values[row.figure])) for row in self.rows}
+        crossing = corner_name in self.crossings
+        result.rows = {row.name: (values[row.figure], row.shortfall(values[row.figure]))
+                       for row in self.rows if row.crossings or not crossing}
         result.model["tightest_branch"] = min(headroom, key=headroom.get)
         return result
+
+    def codes(self) -> list:
+        return list(zip(_number_list(self.network, "ci_pf"), _number_list(self.network, "cf_pf"), strict=True))
+
+    def network_at(self, frequencies, ci_pf: float, cf_pf: float, c_gate: float) -> tuple:
+        """Feedback factor and the admittance that one side of the network puts on its
+        output, at one code: c_f in parallel with the switched resistor's mean value from
+        the output to the virtual ground, which carries the pair's gate and c_i, whose
+        far plate meets r_i and the parked units of the bank."""
+        network = self.network
+        s = 2j * np.pi * np.asarray(frequencies, dtype=float)
+        ci, cf = ci_pf * 1e-12, cf_pf * 1e-12
+        parked = _number(network, "ci_bank_pf") * 1e-12 - ci
+        r_i = _number(network, "r_i_mohm") * 1e6
+        r_f = 1 / (2 * math.pi * _number(network, "f_low_hz") * cf)
+        far = 1 / (1 / r_i + s * parked) if parked > 0 else np.full_like(s, r_i)
+        ground = 1 / (s * c_gate + 1 / (1 / (s * ci) + far))
+        feedback = 1 / (s * cf + 1 / r_f)
+        return ground / (ground + feedback), 1 / (ground + feedback)
+
+    def network_capacitance(self, ci_pf: float, cf_pf: float, c_gate: float) -> float:
+        """Capacitance on an output above the network's upper corner, r_i open."""
+        ci, cf = ci_pf * 1e-12, cf_pf * 1e-12
+        parked = _number(self.network, "ci_bank_pf") * 1e-12 - ci
+        c_ground = c_gate + (ci * parked / (ci + parked) if parked > 0 else 0.0)
+        return cf * c_ground / (cf + c_ground)
 
     def area(self, choice: Choice) -> float:
         """Gate area of every transistor and both miller capacitors in um2."""
@@ -706,10 +732,10 @@ def sizing(ota: Ota, choice: Choice) -> dict:
         return {"kind": table["kind"], "finger_um": table["finger_um"], "length_um": length, "fingers": count, **extra}
 
     nulling = _table(ota.settings, "nulling")
-    predicted = {}
+    predicted, crossings = {}, {}
     for name in ota.corners:
         figures = ota.evaluate(choice, name)
-        predicted[name] = {
+        (crossings if name in ota.crossings else predicted)[name] = {
             "figures": {key: round(value, 4) for key, value in figures.figures.items()},
             "model": {key: (round(value, 4) if isinstance(value, float) else value) for key, value in figures.model.items()},
             "branches_na": {key: round(value, 4) for key, value in figures.branches.items()},
@@ -727,6 +753,7 @@ def sizing(ota: Ota, choice: Choice) -> dict:
         "miller": {"side_um": choice.miller_um},
         "nulling": {"width_um": nulling["width_um"], "length_um": nulling["length_um"], "segments": choice.segments},
         "predicted": predicted,
+        "crossings": crossings,
     }
 
 
@@ -741,13 +768,14 @@ def size(root: Path, tables_folder=None, workers=None, write=True) -> tuple:
     settings = _table(design, "sizing")
     devices = find_kit(limits["kit"])
     folder = Path(tables_folder) if tables_folder else root / "build" / "gmid"
-    corners = _corners(limits)
+    extra = crossing_corners(root)
+    corners = _corners(limits) + extra
     tables = {
         corner.name: {kind: load_table(model, corner, folder) for kind, model in (("nmos", devices.nmos), ("pmos", devices.pmos))}
         for corner in corners
     }
     figures, runs = passives(corners, _table(settings, "nulling"), root / "build" / "size" / BLOCK, workers)
-    ota = Ota(design, limits, tables, figures, layout_slots(design))
+    ota = Ota(design, limits, tables, figures, layout_slots(design), extra)
 
     search_table = _table(settings, "search")
     choice = search(ota, _whole(search_table, "seed"), _whole(search_table, "iterations"), _whole(search_table, "population"))
@@ -762,10 +790,30 @@ def size(root: Path, tables_folder=None, workers=None, write=True) -> tuple:
 
 
 def report(result: dict) -> list:
-    corners = list(result["predicted"])
+    columns = {**result["predicted"], **result.get("crossings", {})}
+    corners = list(columns)
     lines = [f"{'figure':<20}" + "".join(f"{name:>12}" for name in corners)]
     for part in ("figures", "model"):
-        for key in result["predicted"][corners[0]][part]:
-            values = [result["predicted"][name][part][key] for name in corners]
+        for key in columns[corners[0]][part]:
+            values = [columns[name][part][key] for name in corners]
             lines.append(f"{key:<20}" + "".join(f"{value:>12.4g}" if isinstance(value, float) else f"{value:>12}" for value in values))
     return lines
+
+
+def crossing_corners(root: Path) -> list:
+    """The crossings of [[pga_ota.sizing.crossing]], where the loops' rows hold beside the corners."""
+    from ..kit import Corner
+    from ..netlist import design_table
+
+    rows = design_table(CELL, Path(root)).get("sizing", {}).get("crossing", [])
+    if not isinstance(rows, list) or not all(isinstance(row, dict) for row in rows):
+        raise KitError(f"blocks/{BLOCK}/design.toml: crossing must be an array of tables ([[{CELL}.sizing.crossing]])")
+    found = []
+    for row in rows:
+        try:
+            found.append(Corner(**row))
+        except TypeError as error:
+            raise KitError(f"blocks/{BLOCK}/design.toml: crossing {row.get('name', '?')}: {error}") from None
+        except KitError as error:
+            raise KitError(f"blocks/{BLOCK}/design.toml: crossing {row.get('name', '?')}: {error}") from None
+    return found

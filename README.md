@@ -22,7 +22,7 @@ The single steps are `make venv`, `make gmid`, `make size`, `make netlist`, `mak
 .venv/bin/python -m bladesizer characterise pga_ota
 ```
 
-`bladesizer gmid` runs one ngspice job for each transistor type and corner of `signoff/pga.limits.toml`, in parallel over the cores, and writes the device tables `build/gmid/CORNER_DEVICE.npz`. `bladesizer size pga` sizes the OTA from the specification table, the `[pga_ota.sizing]` tables of `blocks/pga/design.toml` and the device tables, and writes `blocks/pga/sizing.json`, which is generated and committed. The netlist and the layout take their sizes from it. An infeasible specification ends the command with the rows that cannot be met, and nothing is written then. `make bench-sizing` compares the solver's count of model evaluations with a plain grid sweep over the same variables.
+`bladesizer gmid` runs one ngspice job for each transistor type and each corner of `signoff/pga.limits.toml` or crossing of `[[pga_ota.sizing.crossing]]` in `blocks/pga/design.toml`, in parallel over the cores, and writes the device tables `build/gmid/CORNER_DEVICE.npz`. `bladesizer size pga` sizes the OTA from the specification table, the `[pga_ota.sizing]` tables of `blocks/pga/design.toml` and the device tables, and writes `blocks/pga/sizing.json`, which is generated and committed. The netlist and the layout take their sizes from it. An infeasible specification ends the command with the rows that cannot be met, and nothing is written then. `make bench-sizing` compares the solver's count of model evaluations with a plain grid sweep over the same variables (`make bench-sizing BENCH_ARGS="--bound N"` sets the grid's bound on corner evaluations).
 
 `bladesizer check` runs the project's own checks of a cell, which `signoff` does not make. The symmetry check maps the netlist onto itself under the net pairs of the two halves that `[CELL.checks]` in design.toml names, and fails on any device without a mirror partner of the same model and sizes. The centroid check takes the units of each common-centroid group from the layout generator's placement and fails when two members' centroids lie further apart than `centroid_um`. The command exits non-zero on a miss and on any input it cannot read.
 
