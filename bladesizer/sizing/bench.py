@@ -6,7 +6,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..kit import KitError, kit as find_kit, limits as read_limits
+from ..kit import KitError
 from . import pga
 
 # the first three variables of Ota.bounds() set the supply current, the rest leave it alone
@@ -159,25 +159,9 @@ def sweep_lines(result: Sweep, size: int) -> list:
 
 def assemble(root: Path, tables_folder=None) -> tuple:
     """The OTA's model as `size` builds it, with the count of ngspice runs for the passives."""
-    from ..gmid import load_table
-    from ..netlist import design_table
-
     root = Path(root)
-    limits = read_limits(root / "signoff" / f"{pga.BLOCK}.limits.toml")
-    design = design_table(pga.CELL, root)
-    settings = pga._table(design, "sizing")
-    devices = find_kit(limits["kit"])
-    folder = Path(tables_folder) if tables_folder else root / "build" / "gmid"
-    corners = pga._corners(limits)
-
-    # tables ahead of ngspice, so that missing tables stop the bench at once
-    tables = {
-        corner.name: {kind: load_table(model, corner, folder) for kind, model in (("nmos", devices.nmos), ("pmos", devices.pmos))}
-        for corner in corners
-    }
-    figures, runs = pga.passives(corners, pga._table(settings, "nulling"), root / "build" / "bench" / pga.BLOCK, workers=1)
-    ota = pga.Ota(design, limits, tables, figures, pga.layout_slots(design))
-    return ota, runs, pga._table(settings, "search")
+    ota, runs = pga.assemble(root, tables_folder, workers=1, runs=root / "build" / "bench" / pga.BLOCK)
+    return ota, runs, pga._table(ota.settings, "search")
 
 
 def supply_lines(ota, choice) -> list:

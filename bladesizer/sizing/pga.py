@@ -757,10 +757,10 @@ def sizing(ota: Ota, choice: Choice) -> dict:
     }
 
 
-def size(root: Path, tables_folder=None, workers=None, write=True) -> tuple:
-    """Sizes pga_ota; returns (sizing, report lines, count of model evaluations, count of ngspice runs)."""
+def assemble(root: Path, tables_folder=None, workers=None, runs=None) -> tuple:
+    """The OTA's model from the project's files, with the count of ngspice runs for the passives."""
     from ..gmid import load_table
-    from ..netlist import design_table, sizing_path
+    from ..netlist import design_table
 
     root = Path(root)
     limits = read_limits(root / "signoff" / f"{BLOCK}.limits.toml")
@@ -770,22 +770,29 @@ def size(root: Path, tables_folder=None, workers=None, write=True) -> tuple:
     folder = Path(tables_folder) if tables_folder else root / "build" / "gmid"
     extra = crossing_corners(root)
     corners = _corners(limits) + extra
+
+    # tables ahead of ngspice, so that missing tables stop at once
     tables = {
         corner.name: {kind: load_table(model, corner, folder) for kind, model in (("nmos", devices.nmos), ("pmos", devices.pmos))}
         for corner in corners
     }
-    figures, runs = passives(corners, _table(settings, "nulling"), root / "build" / "size" / BLOCK, workers)
-    ota = Ota(design, limits, tables, figures, layout_slots(design), extra)
+    figures, count = passives(corners, _table(settings, "nulling"), Path(runs) if runs else root / "build" / "size" / BLOCK, workers)
+    return Ota(design, limits, tables, figures, layout_slots(design), extra), count
 
-    search_table = _table(settings, "search")
+
+def size(root: Path, tables_folder=None, workers=None, write=True) -> tuple:
+    """Sizes pga_ota; returns (sizing, report lines, count of model evaluations, count of ngspice runs)."""
+    from ..netlist import sizing_path
+
+    ota, runs = assemble(root, tables_folder, workers)
+    search_table = _table(ota.settings, "search")
     choice = search(ota, _whole(search_table, "seed"), _whole(search_table, "iterations"), _whole(search_table, "population"))
     missed = infeasible(ota, choice)
     if missed:
         raise KitError(f"{CELL}: no sizing meets the specification; the best found misses\n  " + "\n  ".join(missed))
     result = sizing(ota, choice)
     if write:
-        path = sizing_path(CELL, root)
-        path.write_text(json.dumps(result, indent=2) + "\n")
+        sizing_path(CELL, Path(root)).write_text(json.dumps(result, indent=2) + "\n")
     return result, report(result), ota.evaluations, runs
 
 
