@@ -375,3 +375,21 @@ def test_garbled_crossing(tmp_path, text, message):
     path.write_text(design[:end] + text + "\n" + design[end:])
     with pytest.raises(KitError, match=message):
         pga.crossing_corners(root)
+
+
+def test_follower_that_never_settles_fails():
+    """A source that keeps moving between lookups is an error, never the last guess."""
+
+    class Swinging:
+        def __init__(self):
+            self.calls = 0
+
+        def at_density(self, finger_um, length_um, density, vds, vsb):
+            self.calls += 1
+            return type("Point", (), {"vgs": 0.1 if self.calls % 2 else 0.3})()
+
+    devices = pga.Devices({"nmos": Swinging()}, "tt")
+    with pytest.raises(KitError, match="does not settle"):
+        devices.follower("nmos", 4.0, 4.0, 1e-9, 0.3, 0.6)
+    with pytest.raises(KitError, match="does not settle"):
+        devices.diode("nmos", 4.0, 4.0, 1e-9)

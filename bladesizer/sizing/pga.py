@@ -174,9 +174,9 @@ class Devices:
             point = self.point(kind, finger_um, length_um, density, vds, _volts(vsb))
             following = vcm - point.vgs
             if abs(following - vsb) < 5e-4:
-                break
+                return point, following
             vsb = following
-        return point, vcm - point.vgs
+        raise KitError(f"{kind} of L {length_um:g} um at {density:.4g} A/um: its source does not settle below vcm at {self.corner}")
 
     @lru_cache(maxsize=None)
     def diode(self, kind: str, finger_um: float, length_um: float, density: float):
@@ -185,9 +185,9 @@ class Devices:
         for _ in range(8):
             point = self.point(kind, finger_um, length_um, density, _volts(vds), 0.0)
             if abs(point.vgs - vds) < 5e-4:
-                break
+                return point
             vds = point.vgs
-        return point
+        raise KitError(f"{kind} diode of L {length_um:g} um at {density:.4g} A/um does not settle at {self.corner}")
 
     def output_conductance(self, kind: str, finger_um: float, length_um: float, density: float, vds: float, vsb: float) -> float:
         """gds per um, never below the NMOS's at the same L and density, because the
