@@ -77,6 +77,10 @@ log(ID) and interpolates linearly in VDS and VSB and in log(L). A lookup by
 VGS interpolates the currents, transconductances and noise geometrically,
 because the current changes several times over between VSB nodes. Every
 lookup outside the table raises an error naming the device, corner and point.
+The sweeps run at ngspice's default gmin of 1e-12 S, as the benches do. In the
+cold slow crossing's PMOS table two sweep points still reach their operating
+point only through ngspice's transient operating point, which the logs under
+``build/gmid/run`` show.
 
 Sizing
 ------
