@@ -393,3 +393,12 @@ def test_follower_that_never_settles_fails():
         devices.follower("nmos", 4.0, 4.0, 1e-9, 0.3, 0.6)
     with pytest.raises(KitError, match="does not settle"):
         devices.diode("nmos", 4.0, 4.0, 1e-9)
+
+
+@pytest.mark.parametrize("value, before, settled", [(100.0, 100.09, True), (100.0, 99.91, True), (100.0, 100.11, False), (100.0, 99.89, False)])
+def test_settled_currents(value, before, settled):
+    if settled:
+        pga._settled("tail", value, before, "tt")
+    else:
+        with pytest.raises(KitError, match="does not settle"):
+            pga._settled("tail", value, before, "tt")

@@ -198,6 +198,12 @@ class Devices:
         return own
 
 
+def _settled(name: str, value: float, before: float, corner: str) -> None:
+    """The last of a fixed count of passes must move a current by less than 0.1 %."""
+    if abs(value - before) > 1e-3 * abs(value):
+        raise KitError(f"the {name} current does not settle at {corner}: {before * 1e9:.4g} nA, then {value * 1e9:.4g} nA")
+
+
 def _key(value: float) -> float:
     """value to five digits, so that the lookups' caches hit across the search"""
     return float(f"{value:.5g}")
@@ -376,7 +382,8 @@ class Ota:
         tail, v_tail = unit * fingers["tail"], vcm - 0.2
         for _ in range(4):
             pair, v_tail = devices.follower("nmos", width["pair"], choice.pair_length, _key(tail / 2 / w1), _volts(v_n1 - v_tail), vcm)
-            tail = mirrored(fingers["tail"], v_tail)
+            tail, before = mirrored(fingers["tail"], v_tail), tail
+        _settled("tail", tail, before, corner_name)
 
         # loads carry half the tail; the cmfb diode at their gate voltage carries what
         # its own drain voltage gives, and the sense pairs share it
@@ -396,7 +403,8 @@ class Ota:
                                f"more than its {ctail * 1e9:.3g} nA tail")
             sense_ref, v_ctail = devices.follower("nmos", width["cmfb_pair"], choice.cmfb_length, _key(reference_side / w5),
                                                   _volts(v_cmfb - v_ctail), vcm)
-            ctail = mirrored(fingers["cmfb_tail"], v_ctail)
+            ctail, before = mirrored(fingers["cmfb_tail"], v_ctail), ctail
+        _settled("cmfb tail", ctail, before, corner_name)
         cmo_current = 2 * (ctail - sensed)
         cmo = devices.diode("pmos", width["load"], choice.load_length, _key(cmo_current / w7))
         sense = devices.point("nmos", width["cmfb_pair"], choice.cmfb_length, _key(sensed / w5), _volts(v_cmfb - v_ctail),
