@@ -8,6 +8,7 @@ from pathlib import Path
 
 from .kit import Corner, KitError, corners, kit, limits
 from .netlist import CELLS, netlist_path, read_subcircuit
+from .netlist import read_sizing as sizing_file
 from .spice import corner_header, run_many
 
 TOLERANCE = 0.10
@@ -114,19 +115,7 @@ def _finite(value) -> bool:
 
 def read_sizing(path, cell: str, corner_names) -> dict:
     path = Path(path)
-    try:
-        data = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise KitError(f"{path}: no such file, the sizing solver writes it") from None
-    except json.JSONDecodeError as error:
-        raise KitError(f"{path}: not a JSON file ({error})") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise KitError(f"{path}: cannot be read ({error})") from None
-
-    if not isinstance(data, dict):
-        raise KitError(f"{path}: expected a JSON object at the top")
-    if data.get("cell") != cell:
-        raise KitError(f"{path}: sizes cell {data.get('cell')!r}, not {cell}")
+    data = sizing_file(path, cell)
     predicted = data.get("predicted")
     if not isinstance(predicted, dict):
         raise KitError(f"{path}: no 'predicted' object")

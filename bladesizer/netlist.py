@@ -55,11 +55,10 @@ def sizing_path(cell: str, root: Path) -> Path:
 SIZED = ("groups", "miller", "nulling")
 
 
-def design(cell: str, root: Path) -> dict:
-    """The cell's table of design.toml with the sizes of sizing.json."""
-    values = design_table(cell, root)
-    path = sizing_path(cell, root)
-    block = CELLS[cell][0]
+def read_sizing(path: Path, cell: str) -> dict:
+    """The sizing file of a cell, as the solver wrote it."""
+    path = Path(path)
+    block = CELLS[cell][0] if cell in CELLS else cell
     try:
         sizes = json.loads(path.read_text())
     except FileNotFoundError:
@@ -68,6 +67,15 @@ def design(cell: str, root: Path) -> dict:
         raise KitError(f"{path} is not a sizing file: {error}") from None
     if not isinstance(sizes, dict) or sizes.get("cell") != cell:
         raise KitError(f"{path} does not size {cell}")
+    return sizes
+
+
+def design(cell: str, root: Path) -> dict:
+    """The cell's table of design.toml with the sizes of sizing.json."""
+    values = design_table(cell, root)
+    path = sizing_path(cell, root)
+    block = CELLS[cell][0]
+    sizes = read_sizing(path, cell)
     for key in SIZED:
         if not isinstance(sizes.get(key), dict):
             raise KitError(f"{path} has no {key}")

@@ -69,12 +69,12 @@ def test_sizing_read():
 
 
 def test_sizing_missing(tmp_path):
-    with pytest.raises(KitError, match="no such file"):
+    with pytest.raises(KitError, match="not found; `bladesizer size pga` writes it"):
         char.read_sizing(tmp_path / "sizing.json", "pga_ota", NAMES)
 
 
 def test_sizing_garbled():
-    with pytest.raises(KitError, match="not a JSON file"):
+    with pytest.raises(KitError, match="is not a sizing file"):
         char.read_sizing(CASES / "pga_ota_sizing_truncated.json", "pga_ota", NAMES)
 
 

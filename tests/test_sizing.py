@@ -1,11 +1,9 @@
 import copy
 import json
 import math
-import shutil
 import tomllib
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 from bladesizer.gmid import Table
@@ -182,13 +180,12 @@ def two_pole(gain, first, second, sign=1.0):
 
 
 def test_margin_of_two_poles():
-    # unity near 100 kHz with the second pole at 100 kHz: 45 deg by hand, less the first pole's last bit
-    loop = two_pole(1e4, 100 * 1.41421356 / 1.0, 1e5)
+    # a gain of 1e4 with its first pole at 10 sqrt(2) Hz falls to unity at the second
+    # pole, 100 kHz, where the first pole's 90 deg and the second's 45 deg leave 45 deg
+    loop = two_pole(1e4, 10 * math.sqrt(2), 1e5)
     frequency, margin = pga.margin(loop)
-    unity = 1e5 * math.sqrt((math.sqrt(1 + 4 * (1e4 * 141.421356 / 1e5) ** 2) - 1) / 2)
-    assert frequency == pytest.approx(unity, rel=0.01)
-    expected = 180 - math.degrees(math.atan(unity / 141.421356) + math.atan(unity / 1e5))
-    assert margin == pytest.approx(expected, abs=0.3)
+    assert frequency == pytest.approx(1e5, rel=0.01)
+    assert margin == pytest.approx(45.0, abs=0.3)
 
 
 def test_margin_refuses_positive_feedback_and_no_crossing():

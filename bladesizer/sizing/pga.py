@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import differential_evolution
 
-from ..kit import KitError, corners as read_corners, kit as find_kit, limits as read_limits
+from ..kit import KitError, kit as find_kit, limits as read_limits
 
 # corner formulas of the PGA in "A 760 nW, 180 nm CMOS Fully-Analog Voice Activity
 # Detection System for Domestic Environment", Section III-A
