@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from numbers import Real
 from pathlib import Path
 
-from .kit import Corner, KitError, corners, kit, limits
+from .kit import Corner, KitError, corners, crossings, kit, limits
 from .netlist import CELLS, netlist_path, read_subcircuit
 from .netlist import read_sizing as sizing_file
 from .spice import corner_header, run_many
@@ -17,6 +17,7 @@ TOLERANCE = 0.10
 SETUPS = {
     "pga_ota": ("signoff/pga.limits.toml", "benches/pga", "x0"),
 }
+CROSSINGS = "signoff/crossings.toml"
 
 # the bench that prints each figure
 FIGURES = {
@@ -113,24 +114,25 @@ def _finite(value) -> bool:
     return isinstance(value, Real) and not isinstance(value, bool) and math.isfinite(value)
 
 
-def read_sizing(path, cell: str, corner_names) -> dict:
+def read_sizing(path, cell: str, corner_names, crossing_names=()) -> dict:
     path = Path(path)
     data = sizing_file(path, cell)
-    predicted = data.get("predicted")
-    if not isinstance(predicted, dict):
-        raise KitError(f"{path}: no 'predicted' object")
-
-    missing = [name for name in corner_names if name not in predicted]
-    if missing:
-        raise KitError(f"{path}: no prediction for corner {', '.join(missing)}")
-    extra = [name for name in predicted if name not in corner_names]
-    if extra:
-        raise KitError(f"{path}: predicts corner {', '.join(extra)}, which the limits file does not have")
+    entries = {}
+    for part, names, kind, source in (("predicted", corner_names, "corner", "the limits file"),
+                                      ("crossings", crossing_names, "crossing", "the crossings file")):
+        predicted = data.get(part, {} if part == "crossings" and not names else None)
+        if not isinstance(predicted, dict):
+            raise KitError(f"{path}: no '{part}' object")
+        missing = [name for name in names if name not in predicted]
+        if missing:
+            raise KitError(f"{path}: no prediction for {kind} {', '.join(missing)}")
+        extra = [name for name in predicted if name not in names]
+        if extra:
+            raise KitError(f"{path}: predicts {kind} {', '.join(extra)}, which {source} does not have")
+        entries.update({name: (f"{path}: {part}.{name}", predicted[name]) for name in names})
 
     result = {}
-    for name in corner_names:
-        entry = predicted[name]
-        where = f"{path}: predicted.{name}"
+    for name, (where, entry) in entries.items():
         if not isinstance(entry, dict):
             raise KitError(f"{where} is not an object")
         figures = entry.get("figures")
@@ -324,8 +326,11 @@ def characterise(cell: str, root: Path, sizing=None, workers=None) -> Report:
     limits_path = root / limits_name
     pdk = kit(limits(limits_path)["kit"])
     corner_list = corners(limits_path)
+    crossing_list = crossings(root / CROSSINGS)
     sizing = Path(sizing) if sizing else root / "blocks" / CELLS[cell][0] / "sizing.json"
-    predictions = read_sizing(sizing, cell, [corner.name for corner in corner_list])
+    predictions = read_sizing(sizing, cell, [corner.name for corner in corner_list],
+                              [corner.name for corner in crossing_list])
+    corner_list += crossing_list
 
     # netlist and benches
     netlist = netlist_path(cell, root)

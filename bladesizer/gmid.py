@@ -10,31 +10,44 @@ import numpy as np
 
 from .kit import Corner, KitError
 from .kit import corners as read_corners
+from .kit import crossings as read_crossings
 from .kit import kit as find_kit
 from .spice import DEFAULT_KIT, corner_header, run_many
 
-FORMAT_VERSION = 2
+FORMAT_VERSION = 3
 DEFAULT_FOLDER = Path("build/gmid")
 DEFAULT_LIMITS = Path("signoff/pga.limits.toml")
+DEFAULT_CROSSINGS = Path("signoff/crossings.toml")
 BOLTZMANN = 1.380649e-23
 
 VGS_START = -0.4
 VGS_STOP = 1.2
 VGS_STEP = 0.01
-VDS = (0.1, 0.3, 0.6, 0.9)
 VSB = (0.0, 0.2, 0.4, 0.6, 0.8)
 LENGTHS_UM = (0.13, 0.18, 0.25, 0.35, 0.5, 0.7, 1.0, 1.4, 2.0, 2.8, 4.0, 5.6, 8.0, 11.3, 16.0)
 FINGERS_UM = (0.3, 0.5, 1.0, 2.0, 4.0)
+
+# the widest step allowed between two VDS nodes, by the upper end of its range.
+# Below saturation gds falls by a decade every few thermal voltages and the
+# drain capacitance moves with it, so a step of 25 mV misses both by up to 20 %
+# below 0.15 V; the steps below keep every quantity within 10 % between nodes
+VDS_START = 0.05
+VDS_STEPS = ((0.25, 0.0125), (0.5, 0.025), (0.6, 0.05), (math.inf, 0.1))
+VDS_STOP = 1.2
 
 DEVICES = ("nmos", "pmos")
 AXES = ("length_um", "finger_um", "vsb", "vds", "vgs")
 QUANTITIES = ("id", "gm", "gds", "gmb", "cgg", "cgd", "cdd", "cgsol", "cgdol", "cjd", "sid", "sfl")
 PSP_NAMES = {"id": "ids", "gm": "gm", "gds": "gds", "gmb": "gmb", "cgg": "cgg",
              "cgd": "cgd", "cdd": "cdd", "cgsol": "cgsol", "cgdol": "cgdol", "cjd": "cjd", "sid": "sid", "sfl": "sfl"}
-METADATA = ("device", "corner", "process", "temp", "kit", "version")
+METADATA = ("device", "process", "temp", "kit", "version")
 
 # quantities that grow exponentially in weak inversion are interpolated in log
 EXPONENTIAL = ("id", "gm", "gds", "gmb", "sid", "sfl")
+_LOGARITHMIC = np.array([index for index, name in enumerate(QUANTITIES) if name in EXPONENTIAL])
+_TINY = 1e-300
+_PAIR = np.array([0, 1])
+_ROWS = np.arange(8)
 
 # every node of the deck is driven by a source, so tolerances only steer the solver;
 # abstol below 1e-14 sends each sweep point through gmin and source stepping.
@@ -45,6 +58,28 @@ OPTIONS = ".option gmin=1e-12 abstol=1e-14"
 
 class TableError(KitError):
     pass
+
+
+def _vds_nodes() -> tuple[float, ...]:
+    nodes, value = [VDS_START], VDS_START
+    for end, step in VDS_STEPS:
+        while value + step <= min(end, VDS_STOP) + 1e-9:
+            value = round(value + step, 6)
+            nodes.append(value)
+    return tuple(nodes)
+
+
+VDS = _vds_nodes()
+
+
+def vds_gaps(values) -> list[str]:
+    """Each pair of neighbouring VDS nodes further apart than VDS_STEPS allows."""
+    gaps = []
+    for low, high in zip(values, values[1:]):
+        allowed = next(step for end, step in VDS_STEPS if low < end - 1e-9)
+        if high - low > allowed + 1e-9:
+            gaps.append(f"{low:g} to {high:g} V ({1e3 * (high - low):g} mV, at most {1e3 * allowed:g} mV)")
+    return gaps
 
 
 @dataclass(frozen=True)
@@ -69,6 +104,9 @@ class Grid:
             if name == "vsb" and values[0] < 0:
                 raise TableError(f"grid vsb must not be negative: {values}")
             object.__setattr__(self, name, values)
+        gaps = vds_gaps(self.vds)
+        if gaps:
+            raise TableError(f"grid vds leaves gaps too wide to interpolate: {'; '.join(gaps)}")
         steps = (VGS_STOP - VGS_START) / self.vgs_step if self.vgs_step > 0 else math.nan
         if not math.isfinite(steps) or abs(steps - round(steps)) > 1e-6 or round(steps) < 2:
             raise TableError(f"VGS step {self.vgs_step} V does not divide {VGS_START} to {VGS_STOP} V")
@@ -103,19 +141,28 @@ def _vector(index: int, model: str, quantity: str) -> str:
     return f"@{_inner(index, model)}[{PSP_NAMES[quantity]}]"
 
 
+def _saves(count: int, model: str) -> list[str]:
+    # one save line a device, because ngspice drops a save line that is too long
+    return ["save " + " ".join(_vector(index, model, quantity) for quantity in QUANTITIES) for index in range(count)]
+
+
 def _sweep_file(vsb_index: int, vds_index: int) -> str:
     return f"sweep_{vsb_index}_{vds_index}.raw"
 
 
+def condition(corner: Corner) -> str:
+    """Process and temperature of a corner, which alone set a transistor's table."""
+    return f"{corner.process}, {corner.temp:g} C"
+
+
 def deck(model: str, polarity: int, corner: Corner, grid: Grid) -> str:
-    lines = [f"gm/ID table of {model} at corner {corner.name}", corner_header(corner).rstrip(), OPTIONS]
+    lines = [f"gm/ID table of {model} at {condition(corner)}", corner_header(corner).rstrip(), OPTIONS]
     lines += ["vg g 0 0", "vd d 0 0", "vs s 0 0", "vb b 0 0"]
     devices = [(length, finger) for length in grid.lengths_um for finger in grid.fingers_um]
     for index, (length, finger) in enumerate(devices):
         lines.append(f"xd{index} d g s b {model} w={_number(finger)}u l={_number(length)}u ng=1")
 
-    vectors = [_vector(index, model, quantity) for index in range(len(devices)) for quantity in QUANTITIES]
-    lines += [".control", "set filetype=binary", "save v(d) v(b) " + " ".join(vectors)]
+    lines += [".control", "set filetype=binary", "save v(d) v(b)"] + _saves(len(devices), model)
     start, stop, step = (polarity * value for value in (VGS_START, VGS_STOP, grid.vgs_step))
     for vsb_index, vsb in enumerate(grid.vsb):
         for vds_index, vds in enumerate(grid.vds):
@@ -188,22 +235,27 @@ def read_raw(path) -> tuple[list[str], np.ndarray]:
     return names, values
 
 
+def _vectors(path, names: list[str], values: np.ndarray):
+    columns = {name: column for column, name in enumerate(names)}
+
+    def column(name):
+        if name.lower() not in columns:
+            raise TableError(f"{path}: vector {name} is missing")
+        return values[:, columns[name.lower()]]
+
+    return column
+
+
 def collect(folder, model: str, polarity: int, grid: Grid) -> dict[str, np.ndarray]:
     folder = Path(folder)
     vgs = grid.vgs
     devices = len(grid.lengths_um) * len(grid.fingers_um)
-    arrays = {quantity: np.empty(grid.shape) for quantity in QUANTITIES}
+    arrays = {quantity: np.empty(grid.shape, dtype=np.float32) for quantity in QUANTITIES}
     for vsb_index, vsb in enumerate(grid.vsb):
         for vds_index, vds in enumerate(grid.vds):
             path = folder / _sweep_file(vsb_index, vds_index)
             names, values = read_raw(path)
-            columns = {name: column for column, name in enumerate(names)}
-
-            def column(name):
-                if name.lower() not in columns:
-                    raise TableError(f"{path}: vector {name} is missing")
-                return values[:, columns[name.lower()]]
-
+            column = _vectors(path, names, values)
             if len(values) != len(vgs):
                 raise TableError(f"{path}: {len(values)} sweep points, expected {len(vgs)}")
             sweep = column("v-sweep")
@@ -225,7 +277,7 @@ def collect(folder, model: str, polarity: int, grid: Grid) -> dict[str, np.ndarr
     return arrays
 
 
-def write_table(path, arrays: dict, grid: Grid, model: str, corner: Corner, kit_name: str, dtype=np.float64):
+def write_table(path, arrays: dict, grid: Grid, model: str, corner: Corner, kit_name: str):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     content = {
@@ -235,13 +287,12 @@ def write_table(path, arrays: dict, grid: Grid, model: str, corner: Corner, kit_
         "length_um": np.array(grid.lengths_um),
         "finger_um": np.array(grid.fingers_um),
         "device": np.array(model),
-        "corner": np.array(corner.name),
         "process": np.array(corner.process),
         "temp": np.array(float(corner.temp)),
         "kit": np.array(kit_name),
         "version": np.array(FORMAT_VERSION),
     }
-    content.update({quantity: arrays[quantity].astype(dtype) for quantity in QUANTITIES})
+    content.update({quantity: arrays[quantity].astype(np.float32) for quantity in QUANTITIES})
 
     # write beside the target and rename, so that a reader never sees half a table
     partial = path.with_name(path.name + ".part")
@@ -251,20 +302,43 @@ def write_table(path, arrays: dict, grid: Grid, model: str, corner: Corner, kit_
     return path
 
 
-def table_name(model: str, corner_name: str) -> str:
-    return f"{corner_name}_{model}.npz"
+def table_name(model: str, corner: Corner) -> str:
+    """One table a device, process and temperature, shared by every corner with both."""
+    temp = f"{corner.temp:g}".replace("-", "m")
+    return f"{corner.process}_{temp}C_{model}.npz"
 
 
-def build(limits_path=DEFAULT_LIMITS, out=DEFAULT_FOLDER, corner_names=None, devices=None, grid=None,
-          workers=None, runs=None, dtype=np.float64, report=None, crossings=()) -> list[Path]:
-    grid = grid or Grid()
-    out = Path(out)
-    runs = Path(runs) if runs is not None else DEFAULT_FOLDER / "run"
-    available = read_corners(limits_path) + list(crossings)
+def table_corners(limits_path=DEFAULT_LIMITS, crossings_path=DEFAULT_CROSSINGS) -> list[Corner]:
+    """The corners of the limits file and the project's crossings, which the tables cover."""
+    available = read_corners(limits_path) + (read_crossings(crossings_path) if crossings_path else [])
     names = [corner.name for corner in available]
     repeated = sorted({name for name in names if names.count(name) > 1})
     if repeated:
         raise TableError(f"a crossing takes the name of a corner: {', '.join(repeated)}")
+    return available
+
+
+def plan(corners, devices=None, kit_name: str = DEFAULT_KIT) -> list[tuple]:
+    """(corners served, model, polarity, file name) of every table the corners need, one a
+    device, process and temperature."""
+    kit = find_kit(kit_name)
+    served = {}
+    for corner in corners:
+        served.setdefault(condition(corner), []).append(corner)
+    plans = []
+    for group in served.values():
+        for device in dict.fromkeys(devices or DEVICES):
+            model = _model(device, kit)
+            plans.append((group, model, 1 if device == "nmos" else -1, table_name(model, group[0])))
+    return plans
+
+
+def build(limits_path=DEFAULT_LIMITS, out=DEFAULT_FOLDER, corner_names=None, devices=None, grid=None,
+          workers=None, runs=None, report=None, crossings_path=DEFAULT_CROSSINGS) -> list[Path]:
+    grid = grid or Grid()
+    out = Path(out)
+    runs = Path(runs) if runs is not None else DEFAULT_FOLDER / "run"
+    available = table_corners(limits_path, crossings_path)
     kit_name = DEFAULT_KIT
     kit = find_kit(kit_name)
 
@@ -276,34 +350,28 @@ def build(limits_path=DEFAULT_LIMITS, out=DEFAULT_FOLDER, corner_names=None, dev
         chosen = [known[name] for name in dict.fromkeys(corner_names)]
     else:
         chosen = available
-    devices = list(dict.fromkeys(devices or DEVICES))
 
-    plans = []
-    for corner in chosen:
-        for device in devices:
-            model = _model(device, kit)
-            polarity = 1 if device == "nmos" else -1
-            folder = runs / f"{corner.name}_{model}"
-            plans.append((corner, model, polarity, folder))
-
-    jobs = [(deck(model, polarity, corner, grid), folder, ["sweeps"]) for corner, model, polarity, folder in plans]
+    plans = plan(chosen, devices, kit_name)
+    folders = [runs / name.removesuffix(".npz") for _, _, _, name in plans]
+    jobs = [(deck(model, polarity, group[0], grid), folder, ["sweeps"])
+            for (group, model, polarity, _), folder in zip(plans, folders)]
     run_many(jobs, workers=workers, kit=kit)
 
     written = []
-    for corner, model, polarity, folder in plans:
+    for (group, model, polarity, name), folder in zip(plans, folders):
         arrays = collect(folder, model, polarity, grid)
-        path = write_table(out / table_name(model, corner.name), arrays, grid, model, corner, kit_name, dtype)
+        path = write_table(out / name, arrays, grid, model, group[0], kit_name)
         for raw in folder.glob("sweep_*.raw"):
             raw.unlink()
         written.append(path)
         if report:
-            report(path, model, corner, grid)
+            report(path, model, group, grid)
     return written
 
 
 # lookups
 
-@dataclass(frozen=True)
+@dataclass(frozen=True, slots=True)
 class OperatingPoint:
     vgs: float
     id: float
@@ -341,46 +409,51 @@ def _text_field(content, name, path) -> str:
 
 
 class Table:
-    def __init__(self, axes: dict, quantities: dict, device: str, corner: str, process: str, temp: float,
-                 kit: str, source="table"):
+    def __init__(self, axes: dict, quantities: dict, device: str, process: str, temp: float, kit: str,
+                 source="table"):
         self.device = device
-        self.corner = corner
         self.process = process
         self.temp = temp
         self.kit = kit
         self.source = str(source)
         for name in AXES:
             setattr(self, name, axes[name])
-        self.quantities = quantities
 
         self._lengths = [float(value) for value in self.length_um]
         self._log_lengths = [math.log(value) for value in self._lengths]
         self._fingers = [float(value) for value in self.finger_um]
         self._vsb = [float(value) for value in self.vsb]
         self._vds = [float(value) for value in self.vds]
-        self._vgs = [float(value) for value in self.vgs]
+        self._vgs_list = [float(value) for value in self.vgs]
+        self._vgs = np.array(self._vgs_list)
+        self._columns = np.arange(len(self._vgs_list))
         self._thermal = 4 * BOLTZMANN * (temp + 273.15)
 
-        # one row a node of (L, finger, VSB, VDS), one column a VGS point; the packed array
-        # holds each quantity and then its log, which is NaN where log interpolation does not apply
-        points = len(self._vgs)
+        # one row a node of (L, finger, VSB, VDS), one column a VGS point, in single
+        # precision; the quantities are views into it, so that a table is held once
+        points = len(self._vgs_list)
         self._strides = (len(self._fingers) * len(self._vsb) * len(self._vds), len(self._vsb) * len(self._vds),
                          len(self._vds))
-        values = np.stack([quantities[name] for name in QUANTITIES], axis=-1).reshape(-1, points, len(QUANTITIES))
-        exponential = np.array([name in EXPONENTIAL for name in QUANTITIES])
-        usable = (values > 0) & exponential
-        logs = np.full(values.shape, np.nan)
-        np.log(values, out=logs, where=usable)
-        self._packed = np.concatenate([values, logs], axis=-1)
+        packed = np.empty(quantities[QUANTITIES[0]].shape + (len(QUANTITIES),), dtype=np.float32)
+        for index, name in enumerate(QUANTITIES):
+            packed[..., index] = quantities[name]
+        self.quantities = {name: packed[..., index] for index, name in enumerate(QUANTITIES)}
+        self._packed = packed.reshape(-1, points, len(QUANTITIES))
+        self._low, self._high = _rising_windows(self._packed[..., 0])
 
-        log_id = np.where(values[..., 0] > 0, logs[..., 0], -np.inf)
-        low, high = _rising_windows(log_id)
-        self._low = low.tolist()
-        self._high = high.tolist()
-        self._log_id = log_id.tolist()
+        # the drain currents with the points outside each node's rising range set
+        # past either end, so that counting the points below a current finds it
+        self._rising = self._packed[..., 0].copy()
+        self._rising[self._columns < self._low[:, None]] = -np.inf
+        self._rising[self._columns > self._high[:, None]] = np.inf
+
+    @property
+    def label(self) -> str:
+        return f"{self.device} at {self.process}, {self.temp:g} C"
 
     @classmethod
-    def load(cls, path) -> "Table":
+    def load(cls, path, fingers=None) -> "Table":
+        """The table of path, holding only the finger widths of fingers (um) when given."""
         path = Path(path)
         if not path.is_file():
             raise TableError(f"{path}: no such table file (run bladesizer gmid)")
@@ -395,8 +468,18 @@ class Table:
                 if version.ndim != 0 or version.dtype.kind not in "iu" or int(version) != FORMAT_VERSION:
                     raise TableError(f"{path}: unknown format version {version!r}, expected {FORMAT_VERSION}")
                 axes = {name: np.asarray(content[name], dtype=np.float64) for name in AXES}
-                quantities = {name: np.asarray(content[name], dtype=np.float64) for name in QUANTITIES}
-                text = {name: _text_field(content, name, path) for name in ("device", "corner", "process", "kit")}
+                shape = tuple(len(axes[name]) for name in AXES)
+                kept = _kept_fingers(axes["finger_um"], fingers, path)
+                quantities = {}
+                for name in QUANTITIES:
+                    values = content[name]
+                    if values.shape != shape:
+                        raise TableError(f"{path}: '{name}' has shape {values.shape}, expected {shape}")
+                    if not np.all(np.isfinite(values)):
+                        raise TableError(f"{path}: '{name}' holds values that are not finite")
+                    quantities[name] = values[:, kept]
+                axes["finger_um"] = axes["finger_um"][kept]
+                text = {name: _text_field(content, name, path) for name in ("device", "process", "kit")}
                 temp = content["temp"]
                 if temp.ndim != 0 or temp.dtype.kind != "f" or not math.isfinite(float(temp)):
                     raise TableError(f"{path}: 'temp' is not a temperature")
@@ -414,17 +497,14 @@ class Table:
             raise TableError(f"{path}: lengths and finger widths must be positive")
         if len(axes["vgs"]) < 2:
             raise TableError(f"{path}: axis vgs needs at least two points")
-        shape = tuple(len(axes[name]) for name in AXES)
-        for name, values in quantities.items():
-            if values.shape != shape:
-                raise TableError(f"{path}: '{name}' has shape {values.shape}, expected {shape}")
-            if not np.all(np.isfinite(values)):
-                raise TableError(f"{path}: '{name}' holds values that are not finite")
+        gaps = vds_gaps([float(value) for value in axes["vds"]])
+        if gaps:
+            raise TableError(f"{path}: VDS nodes are missing between {'; '.join(gaps)}")
         return cls(axes, quantities, temp=float(temp), source=path, **text)
 
     def _fail(self, message: str, finger_um, length_um, vds, vsb) -> TableError:
         where = f"finger {finger_um!r} um, L {length_um!r} um, VDS {vds!r} V, VSB {vsb!r} V"
-        return TableError(f"{self.device} at corner {self.corner} ({self.source}): {message} at {where}")
+        return TableError(f"{self.label} ({self.source}): {message} at {where}")
 
     def _bracket(self, axis, value, label, unit, point, log_axis=None):
         if not (axis[0] <= value <= axis[-1]):
@@ -456,37 +536,33 @@ class Table:
         drain = self._bracket(self._vds, vds, "VDS", "V", point)
 
         length_stride, finger_stride, bulk_stride = self._strides
-        nodes, weights = [], []
-        for length_index, length_weight in ((length[0], 1 - length[2]), (length[1], length[2])):
-            for bulk_index, bulk_weight in ((bulk[0], 1 - bulk[2]), (bulk[1], bulk[2])):
-                for drain_index, drain_weight in ((drain[0], 1 - drain[2]), (drain[1], drain[2])):
-                    nodes.append(length_index * length_stride + finger * finger_stride
-                                 + bulk_index * bulk_stride + drain_index)
-                    weights.append(length_weight * bulk_weight * drain_weight)
-        return point, finger, nodes, weights
+        nodes = [length_index * length_stride + finger * finger_stride + bulk_index * bulk_stride + drain_index
+                 for length_index in length[:2] for bulk_index in bulk[:2] for drain_index in drain[:2]]
+        weights = [length_weight * bulk_weight * drain_weight
+                   for length_weight in (1 - length[2], length[2]) for bulk_weight in (1 - bulk[2], bulk[2])
+                   for drain_weight in (1 - drain[2], drain[2])]
+        return point, finger, np.array(nodes), np.array(weights)
 
-    def _point(self, nodes, below, fractions, weights, finger, geometric) -> OperatingPoint:
-        count = len(QUANTITIES)
-        packed = self._packed[nodes + nodes, below + [index + 1 for index in below]]
-        lower = packed[:len(nodes)]
-        step = np.array(fractions)[:, None]
-        interpolated = lower + step * (packed[len(nodes):] - lower)
-        logs = interpolated[:, count:]
-        linear = interpolated[:, :count]
-        values = np.where(np.isnan(logs), linear, np.exp(logs))
+    def _point(self, nodes, below, fractions, weights, finger) -> OperatingPoint:
+        # the two VGS points around the lookup at each node, and the share of each;
+        # currents, conductances and noise change exponentially with VGS, VSB and L,
+        # and gds with VDS below saturation, so they are combined geometrically
+        # wherever all the values are positive
+        pairs = self._packed[nodes[:, None], below[:, None] + _PAIR].reshape(-1, len(QUANTITIES)).astype(np.float64)
+        shares = np.empty(2 * len(nodes))
+        shares[1::2] = weights * fractions
+        shares[0::2] = weights - shares[1::2]
+        combined = shares @ pairs
+        growing = pairs[:, _LOGARITHMIC]
+        if growing.min() > 0:
+            combined[_LOGARITHMIC] = np.exp(shares @ np.log(growing))
+        else:
+            positive = growing.min(axis=0) > 0
+            geometric = np.exp(shares @ np.log(np.maximum(growing, _TINY)))
+            combined[_LOGARITHMIC] = np.where(positive, geometric, combined[_LOGARITHMIC])
 
-        weight = np.array(weights)
-        combined = weight @ values
-        if geometric:
-            # at a fixed VGS the current changes exponentially with VSB and L
-            logarithmic = weight @ logs
-            combined = np.where(np.isnan(logarithmic), combined, np.exp(logarithmic))
-
-        axis = self._vgs
-        vgs = sum(share * (axis[index] + fraction * (axis[index + 1] - axis[index]))
-                  for share, index, fraction in zip(weights, below, fractions))
-        width = self._fingers[finger]
-        figures = dict(zip(QUANTITIES, (value / width for value in combined.tolist())))
+        vgs = float(weights @ np.interp(below + fractions, self._columns, self._vgs))
+        figures = dict(zip(QUANTITIES, (combined / self._fingers[finger]).tolist()))
         return OperatingPoint(
             vgs=vgs,
             gm_id=_ratio(figures["gm"], figures["id"]),
@@ -499,35 +575,55 @@ class Table:
         point, finger, nodes, weights = self._nodes(finger_um, length_um, vds, vsb)
         if not _finite(density) or density <= 0:
             raise self._fail(f"density must be a positive number in A/um, got {density!r}", *point)
-        target = math.log(density * self._fingers[finger])
+        width = self._fingers[finger]
+        target = density * width
 
-        below, fractions = [], []
-        for node in nodes:
-            rows, low, high = self._log_id[node], self._low[node], self._high[node]
-            if not (high > low and rows[low] <= target <= rows[high]):
-                width = self._fingers[finger]
-                reach = (f"{math.exp(rows[low]) / width:.3g} to {math.exp(rows[high]) / width:.3g} A/um"
-                         if high > low else "no rising range")
+        # the last point at or below the target in each node's rising range
+        currents = self._rising[nodes]
+        below = (currents <= target).sum(axis=1) - 1
+        low, high = self._low[nodes], self._high[nodes]
+        if (below < low).any() or (below >= high).any():
+            top = (below == high) & (currents[_ROWS, high] == target)
+            outside = (below < low) | ((below >= high) & ~top)
+            if outside.any():
+                node = int(np.argmax(outside))
+                reach = (f"{currents[node, low[node]] / width:.3g} to {currents[node, high[node]] / width:.3g} A/um"
+                         if high[node] > low[node] else "no rising range")
                 raise self._fail(f"density {density:.4g} A/um is outside the rising range of ID at the table node "
-                                 f"{self._describe(node)} ({reach})", *point)
-            index = min(max(bisect_right(rows, target, low, high + 1) - 1, low), high - 1)
-            below.append(index)
-            fractions.append((target - rows[index]) / (rows[index + 1] - rows[index]))
-        return self._point(nodes, below, fractions, weights, finger, geometric=False)
+                                 f"{self._describe(nodes[node])} ({reach})", *point)
+            below = np.minimum(below, high - 1)
+        ends = currents[_ROWS[:, None], below[:, None] + _PAIR].astype(np.float64)
+        fractions = np.log(target / ends[:, 0]) / np.log(ends[:, 1] / ends[:, 0])
+        return self._point(nodes, below, fractions, weights, finger)
 
     def at_vgs(self, finger_um, length_um, vgs, vds, vsb) -> OperatingPoint:
         point, finger, nodes, weights = self._nodes(finger_um, length_um, vds, vsb)
         if not _finite(vgs):
             raise self._fail(f"VGS must be a finite number, got {vgs!r}", *point)
-        index, _, fraction = self._bracket(self._vgs, vgs, "VGS", "V", point)
+        index, _, fraction = self._bracket(self._vgs_list, vgs, "VGS", "V", point)
         count = len(nodes)
-        return self._point(nodes, [index] * count, [fraction] * count, weights, finger, geometric=True)
+        return self._point(nodes, np.full(count, index), np.full(count, fraction), weights, finger)
 
     def _describe(self, node) -> str:
         length, rest = divmod(int(node), self._strides[0])
         rest %= self._strides[1]
         bulk, drain = divmod(rest, self._strides[2])
         return f"L {self._lengths[length]:g} um, VSB {self._vsb[bulk]:g} V, VDS {self._vds[drain]:g} V"
+
+
+def _kept_fingers(axis: np.ndarray, fingers, path) -> list[int]:
+    if fingers is None:
+        return list(range(len(axis)))
+    kept = []
+    for width in sorted(set(fingers)):
+        found = [index for index, value in enumerate(axis) if abs(value - width) <= 1e-9]
+        if not found:
+            widths = ", ".join(f"{value:g}" for value in axis)
+            raise TableError(f"{path}: finger width {width!r} um is not tabulated (widths {widths} um)")
+        kept += found
+    if not kept:
+        raise TableError(f"{path}: no finger width asked for")
+    return kept
 
 
 def _finite(value) -> bool:
@@ -541,10 +637,10 @@ def _ratio(numerator: float, denominator: float) -> float:
     return numerator / denominator
 
 
-def _rising_windows(log_id: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
-    rising = np.isfinite(log_id[..., :-1]) & (np.diff(log_id, axis=-1) > 0)
-    low = np.zeros(log_id.shape[:-1], dtype=np.intp)
-    high = np.full(log_id.shape[:-1], log_id.shape[-1] - 1, dtype=np.intp)
+def _rising_windows(currents: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
+    rising = (currents[..., :-1] > 0) & (np.diff(currents, axis=-1) > 0)
+    low = np.zeros(currents.shape[:-1], dtype=np.intp)
+    high = np.full(currents.shape[:-1], currents.shape[-1] - 1, dtype=np.intp)
 
     # the longest strictly rising run of each node whose curve is not rising throughout
     for node in zip(*np.nonzero(~np.all(rising, axis=-1))):
@@ -570,28 +666,169 @@ def device_model(device: str, kit_name: str = DEFAULT_KIT) -> str:
     raise TableError(f"unknown device {device!r}, expected nmos, pmos, {kit.nmos} or {kit.pmos}")
 
 
-def table_path(device: str, corner, folder=DEFAULT_FOLDER) -> Path:
-    corner_name = corner.name if isinstance(corner, Corner) else corner
-    if not isinstance(corner_name, str) or not corner_name:
-        raise TableError(f"corner must be a name or a Corner, got {corner!r}")
-    path = Path(folder) / table_name(device_model(device), corner_name)
+def table_path(device: str, corner: Corner, folder=DEFAULT_FOLDER) -> Path:
+    if not isinstance(corner, Corner):
+        raise TableError(f"corner must be a Corner, got {corner!r}")
+    path = Path(folder) / table_name(device_model(device), corner)
     if not path.is_file():
-        raise TableError(f"no gm/ID table for {device} at corner {corner_name}: {path} not found "
-                         f"(run bladesizer gmid)")
+        raise TableError(f"no gm/ID table for {device} at corner {corner.name} ({condition(corner)}): "
+                         f"{path} not found (run bladesizer gmid)")
     return path
 
 
-def load_table(device: str, corner, folder=DEFAULT_FOLDER) -> Table:
+def load_table(device: str, corner: Corner, folder=DEFAULT_FOLDER, fingers=None) -> Table:
     path = table_path(device, corner, folder)
-    table = Table.load(path)
-    corner_name = corner.name if isinstance(corner, Corner) else corner
-    if table.device != device_model(device) or table.corner != corner_name:
-        raise TableError(f"{path}: holds {table.device} at corner {table.corner}, "
-                         f"expected {device_model(device)} at {corner_name}")
-    if isinstance(corner, Corner) and (table.process != corner.process or table.temp != corner.temp):
-        raise TableError(f"{path}: was built at {table.process} and {table.temp:g} C, but corner {corner_name} "
-                         f"is {corner.process} at {corner.temp:g} C (run bladesizer gmid)")
+    table = Table.load(path, fingers)
+    if table.device != device_model(device) or table.process != corner.process or table.temp != corner.temp:
+        raise TableError(f"{path}: holds {table.label}, but corner {corner.name} needs "
+                         f"{device_model(device)} at {condition(corner)} (run bladesizer gmid)")
     return table
+
+
+# tables against direct operating points
+
+def direct_deck(model: str, polarity: int, corner: Corner, points) -> str:
+    lines = [f"operating points of {model} at {condition(corner)}", corner_header(corner).rstrip(), OPTIONS]
+    for index, (finger, length, vgs, vds, vsb) in enumerate(points):
+        lines += [
+            f"vg{index} g{index} 0 {_number(polarity * vgs)}",
+            f"vd{index} d{index} 0 {_number(polarity * vds)}",
+            f"vb{index} b{index} 0 {_number(-polarity * vsb)}",
+            f"xd{index} d{index} g{index} 0 b{index} {model} w={_number(finger)}u l={_number(length)}u ng=1",
+        ]
+    lines += [".control", "set filetype=binary"] + _saves(len(points), model)
+    lines += ["op", "write points.raw", f'echo "points = {len(points)}"', ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# ngspice's set-up time grows with the square of the devices in a deck
+POINTS_A_RUN = 500
+
+
+def direct(model: str, polarity: int, corner: Corner, points, folder, kit=None, workers=None) -> dict[str, np.ndarray]:
+    """PSP's quantities per um of finger width at each point (finger_um, length_um, VGS, VDS, VSB),
+    from ngspice operating points with one device a point."""
+    points = [tuple(float(value) for value in point) for point in points]
+    if not points:
+        raise TableError("no operating point to simulate")
+    folder = Path(folder)
+    parts = [points[start:start + POINTS_A_RUN] for start in range(0, len(points), POINTS_A_RUN)]
+    jobs = [(direct_deck(model, polarity, corner, part), folder / f"part_{index}", ["points"])
+            for index, part in enumerate(parts)]
+    run_many(jobs, workers=workers, kit=kit)
+
+    found = {quantity: [] for quantity in QUANTITIES}
+    for part, (_, run, _) in zip(parts, jobs):
+        path = run / "points.raw"
+        names, values = read_raw(path)
+        if len(values) != 1:
+            raise TableError(f"{path}: {len(values)} rows, expected one operating point")
+        column = _vectors(path, names, values)
+        for quantity in QUANTITIES:
+            found[quantity] += [column(_vector(index, model, quantity))[0] / point[0] for index, point in enumerate(part)]
+    return {quantity: np.array(values) for quantity, values in found.items()}
+
+
+# the figures the sizing uses, each against the same figure of the direct operating point
+FIGURES = {
+    "id": lambda values: values["id"],
+    "gm": lambda values: values["gm"],
+    "gds": lambda values: values["gds"],
+    "gmb": lambda values: values["gmb"],
+    "sid": lambda values: values["sid"],
+    "sfl": lambda values: values["sfl"],
+    "gate capacitance": lambda values: values["cgg"] + values["cgsol"] + values["cgdol"],
+    "drain capacitance": lambda values: values["cdd"] + values["cjd"] + values["cgdol"],
+}
+TOLERANCE = 0.10
+CHECK_DENSITIES = (1e-10, 1e-9, 1e-8, 1e-7)
+
+
+@dataclass(frozen=True)
+class Miss:
+    figure: str
+    error: float
+    point: tuple
+    table: float
+    simulated: float
+
+    def line(self) -> str:
+        finger, length, vgs, vds, vsb = self.point
+        return (f"{self.figure} {100 * self.error:+.1f} % (table {self.table:.4g}, ngspice {self.simulated:.4g}) "
+                f"at finger {finger:g} um, L {length:g} um, VGS {vgs:.4f} V, VDS {vds:g} V, VSB {vsb:g} V")
+
+
+def between_vds_nodes(table: Table) -> list[tuple]:
+    """(finger, L, density, VDS, VSB) of every VDS midpoint at three tabulated lengths, the
+    lowest and middle VSB nodes and four current densities; the other axes sit on nodes,
+    so that the comparison sees the VDS axis alone."""
+    lengths = sorted({table._lengths[0], table._lengths[len(table._lengths) // 2], table._lengths[-1]})
+    bulks = sorted({table._vsb[0], table._vsb[len(table._vsb) // 2]})
+    middles = [(low + high) / 2 for low, high in zip(table._vds, table._vds[1:])]
+    return [(finger, length, density, vds, vsb) for finger in table._fingers for length in lengths for vsb in bulks
+            for density in CHECK_DENSITIES for vds in middles]
+
+
+def worst_errors(tabulated: dict, simulated: dict, points) -> dict[str, Miss]:
+    """The largest relative error, either sign, of each of FIGURES over the points; a
+    simulated figure that is not positive counts as an infinite error."""
+    worst = {}
+    for figure, value in FIGURES.items():
+        ours, theirs = np.asarray(value(tabulated), dtype=float), np.asarray(value(simulated), dtype=float)
+        with np.errstate(divide="ignore", invalid="ignore"):
+            errors = np.where(theirs > 0, ours / theirs - 1, np.inf)
+        index = int(np.argmax(np.abs(errors)))
+        worst[figure] = Miss(figure, float(errors[index]), tuple(points[index]), float(ours[index]), float(theirs[index]))
+    return worst
+
+
+def misses(results: dict) -> list[str]:
+    """A line for every figure of every table whose worst error is past TOLERANCE."""
+    return [f"{name}: {miss.line()}" for name, worst in results.items() for miss in worst.values()
+            if not abs(miss.error) <= TOLERANCE]
+
+
+def compare(table: Table, corner: Corner, points, folder, kit=None, workers=None) -> dict[str, Miss]:
+    """Worst relative error of each of FIGURES over the points (finger, L, density, VDS, VSB)
+    that the table can look up, against ngspice at the table's VGS."""
+    if table.process != corner.process or table.temp != corner.temp:
+        raise TableError(f"{table.source}: holds {table.label}, not {condition(corner)}")
+    looked, placed = [], []
+    for finger, length, density, vds, vsb in points:
+        try:
+            found = table.at_density(finger, length, density, vds, vsb)
+        except TableError:
+            continue
+        looked.append(found)
+        placed.append((finger, length, found.vgs, vds, vsb))
+    if not looked:
+        raise TableError(f"{table.source}: none of the {len(points)} points lies inside the table")
+    polarity = 1 if table.device == device_model("nmos") else -1
+    simulated = direct(table.device, polarity, corner, placed, folder, kit, workers)
+    tabulated = {quantity: np.array([getattr(found, quantity) for found in looked]) for quantity in QUANTITIES}
+    return worst_errors(tabulated, simulated, placed)
+
+
+def check(paths, corners, runs, workers=None) -> list[tuple]:
+    """Each table against direct operating points between its VDS nodes; returns
+    (path, corner, worst errors) and fails past TOLERANCE."""
+    chosen = []
+    for path in paths:
+        table = Table.load(path)
+        corner = next((corner for corner in corners
+                       if corner.process == table.process and corner.temp == table.temp), None)
+        if corner is None:
+            raise TableError(f"{path}: no corner has {table.process} at {table.temp:g} C")
+        chosen.append((path, table, corner))
+
+    results = [(path, corner, compare(table, corner, between_vds_nodes(table), Path(runs) / f"check_{path.stem}",
+                                      workers=workers))
+               for path, table, corner in chosen]
+    failed = misses({path.name: worst for path, _, worst in results})
+    if failed:
+        raise TableError(f"tables off ngspice by more than {100 * TOLERANCE:g} % between their VDS nodes:\n  "
+                         + "\n  ".join(failed))
+    return results
 
 
 # command line
@@ -606,19 +843,23 @@ def command(arguments) -> list[Path]:
         vgs_step=arguments.vgs_step if arguments.vgs_step is not None else defaults.vgs_step,
     )
 
-    def report(path, model, corner, grid):
+    def report(path, model, group, grid):
         counts = " x ".join(str(count) for count in grid.shape)
-        print(f"{path}: {model} at {corner.name} ({corner.process}, {corner.temp:g} C), "
+        names = ", ".join(corner.name for corner in group)
+        print(f"{path}: {model} at {condition(group[0])} for {names}, "
               f"L x finger x VSB x VDS x VGS = {counts}", flush=True)
 
-    # the sizing solver's crossings, beside the corners of the limits file
-    crossings = []
-    if not arguments.no_crossings:
-        from .sizing.pga import crossing_corners
-        crossings = crossing_corners(Path.cwd())
-
+    crossings = None if arguments.no_crossings else arguments.crossings
     started = time.monotonic()
     written = build(arguments.limits, arguments.out, arguments.corner, arguments.device, grid, arguments.jobs,
-                    dtype=np.float32 if arguments.float32 else np.float64, report=report, crossings=crossings)
-    print(f"{len(written)} tables in {time.monotonic() - started:.0f} s")
+                    report=report, crossings_path=crossings)
+    print(f"{len(written)} tables in {time.monotonic() - started:.0f} s", flush=True)
+
+    started = time.monotonic()
+    results = check(written, table_corners(arguments.limits, crossings), DEFAULT_FOLDER / "run", arguments.jobs)
+    for path, corner, worst in results:
+        figures = ", ".join(f"{figure} {100 * miss.error:+.1f} %" for figure, miss in worst.items())
+        print(f"{path.name} between VDS nodes, worst against ngspice: {figures}")
+    print(f"{len(results)} tables within {100 * TOLERANCE:g} % of ngspice between their VDS nodes "
+          f"({time.monotonic() - started:.0f} s)")
     return written

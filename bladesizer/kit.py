@@ -159,31 +159,31 @@ def _read(path) -> dict:
         raise KitError(f"{path}: cannot be read ({error})") from None
 
 
-def _corners(table: dict, path) -> list[Corner]:
-    rows = table.get("corner")
+def _corners(table: dict, path, kind: str = "corner") -> list[Corner]:
+    rows = table.get(kind)
     if not rows:
-        raise KitError(f"{path}: no [[corner]] tables")
+        raise KitError(f"{path}: no [[{kind}]] tables")
     if not isinstance(rows, list) or not all(isinstance(row, dict) for row in rows):
-        raise KitError(f"{path}: 'corner' must be an array of tables ([[corner]])")
+        raise KitError(f"{path}: '{kind}' must be an array of tables ([[{kind}]])")
 
     result = []
     for index, row in enumerate(rows, start=1):
         label = row.get("name", f"#{index}")
         missing = [key for key in ("name", "process", "vdd", "temp") if key not in row]
         if missing:
-            raise KitError(f"{path}: corner {label} has no {', '.join(missing)}")
+            raise KitError(f"{path}: {kind} {label} has no {', '.join(missing)}")
         unknown = sorted(set(row) - {"name", "process", "vdd", "temp", "res", "cap", "hbt", "params"})
         if unknown:
-            raise KitError(f"{path}: corner {label} has unknown keys {', '.join(unknown)}")
+            raise KitError(f"{path}: {kind} {label} has unknown keys {', '.join(unknown)}")
         try:
             result.append(Corner(**row))
         except KitError as error:
-            raise KitError(f"{path}: corner {label}: {error}") from None
+            raise KitError(f"{path}: {kind} {label}: {error}") from None
 
     names = [corner.name for corner in result]
     repeated = sorted({name for name in names if names.count(name) > 1})
     if repeated:
-        raise KitError(f"{path}: corner names repeat: {', '.join(repeated)}")
+        raise KitError(f"{path}: {kind} names repeat: {', '.join(repeated)}")
     return result
 
 
@@ -201,3 +201,13 @@ def limits(limits_path) -> dict:
 
 def corners(limits_path) -> list[Corner]:
     return _corners(limits(limits_path), limits_path)
+
+
+def crossings(path) -> list[Corner]:
+    """The project's crossings of the specification's ranges, [[crossing]] tables
+    in the form of the limits files' [[corner]] tables."""
+    table = _read(path)
+    unknown = sorted(set(table) - {"crossing"})
+    if unknown:
+        raise KitError(f"{path}: unknown keys {', '.join(unknown)}, expected [[crossing]] tables")
+    return _corners(table, path, "crossing")

@@ -143,7 +143,7 @@ def test_sweep_without_a_feasible_point():
 # missing device tables
 
 def test_missing_tables_fail_with_an_error(tmp_path, monkeypatch, capsys):
-    for part in ("signoff/pga.limits.toml", "blocks/pga/design.toml"):
+    for part in ("signoff/pga.limits.toml", "signoff/crossings.toml", "blocks/pga/design.toml"):
         (tmp_path / part).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(ROOT / part, tmp_path / part)
     monkeypatch.chdir(tmp_path)
@@ -189,7 +189,7 @@ def small_ota():
     groups["cmfb_pair"]["lengths_um"] = [16]
     table = limits(ROOT / "signoff" / "pga.limits.toml")
     table["corner"] = [corner for corner in table["corner"] if corner["name"] == "slow"]
-    tables = {kind: Table.load(CASES / f"slow_sg13_lv_{kind}.npz") for kind in ("nmos", "pmos")}
+    tables = {kind: Table.load(CASES / f"ss_85C_sg13_lv_{kind}.npz") for kind in ("nmos", "pmos")}
     return pga.Ota(design, table, {"slow": tables}, {"slow": SLOW_PASSIVES}, pga.layout_slots(design))
 
 

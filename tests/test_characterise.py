@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from bladesizer import characterise as char
-from bladesizer.kit import KitError, corners
+from bladesizer.kit import KitError, corners, crossings
 from bladesizer.netlist import read_subcircuit
 from bladesizer.spice import corner_header, run
 
@@ -16,6 +16,7 @@ NETLIST = ROOT / "blocks" / "pga" / "pga_ota.spice"
 CORNERS = corners(ROOT / "signoff" / "pga.limits.toml")
 TT = CORNERS[0]
 NAMES = [corner.name for corner in CORNERS]
+CROSSINGS = [corner.name for corner in crossings(ROOT / "signoff" / "crossings.toml")]
 
 
 # comparison
@@ -62,10 +63,11 @@ def test_units_summed_into_their_device():
 # sizing.json
 
 def test_sizing_read():
-    predictions = char.read_sizing(SIZING, "pga_ota", NAMES)
-    assert sorted(predictions) == sorted(NAMES)
+    predictions = char.read_sizing(SIZING, "pga_ota", NAMES, CROSSINGS)
+    assert sorted(predictions) == sorted(NAMES + CROSSINGS)
     assert predictions["slow"].branches["xmtail"] == 120
     assert predictions["fast"].figures["noise_uvrms"] == 14
+    assert predictions["slow_cold"].figures["pm_deg"] == 75
 
 
 def test_sizing_missing(tmp_path):
@@ -84,7 +86,25 @@ def test_sizing_without_a_corner(tmp_path):
     path = tmp_path / "sizing.json"
     path.write_text(json.dumps(data))
     with pytest.raises(KitError, match="no prediction for corner slow"):
-        char.read_sizing(path, "pga_ota", NAMES)
+        char.read_sizing(path, "pga_ota", NAMES, CROSSINGS)
+
+
+def test_sizing_without_a_crossing(tmp_path):
+    data = json.loads(SIZING.read_text())
+    del data["crossings"]["fast_hot_1v08"]
+    path = tmp_path / "sizing.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(KitError, match="no prediction for crossing fast_hot_1v08"):
+        char.read_sizing(path, "pga_ota", NAMES, CROSSINGS)
+    del data["crossings"]
+    path.write_text(json.dumps(data))
+    with pytest.raises(KitError, match="no 'crossings' object"):
+        char.read_sizing(path, "pga_ota", NAMES, CROSSINGS)
+
+
+def test_sizing_with_a_crossing_the_project_lacks(tmp_path):
+    with pytest.raises(KitError, match="predicts crossing fast_hot_1v32, which the crossings file does not have"):
+        char.read_sizing(SIZING, "pga_ota", NAMES, CROSSINGS[:2])
 
 
 # decks
@@ -134,9 +154,10 @@ def test_run_with_every_branch_on_its_prediction(tree, monkeypatch):
     report = char.characterise("pga_ota", tree, sizing=SIZING)
     assert report.passed
     written = json.loads((tree / "build" / "char" / "pga_ota" / "report.json").read_text())
-    assert sorted(written["corners"]) == sorted(NAMES)
+    assert sorted(written["corners"]) == sorted(NAMES + CROSSINGS)
     assert len(written["corners"]["fast"]["branches_na"]) == 18
-    assert report.text().splitlines()[-1].startswith("pga_ota branch currents: pass, all 54 within 10 %")
+    assert len(written["corners"]["fast_hot_1v08"]["branches_na"]) == 18
+    assert report.text().splitlines()[-1].startswith("pga_ota branch currents: pass, all 108 within 10 %")
 
 
 @pytest.mark.parametrize("bench", ["ota", "ota_loop", "ota_noise"])

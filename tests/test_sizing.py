@@ -46,7 +46,7 @@ def slow_limits(edit=None) -> dict:
 
 @pytest.fixture(scope="module")
 def small_tables():
-    return {kind: Table.load(CASES / f"slow_sg13_lv_{kind}.npz") for kind in ("nmos", "pmos")}
+    return {kind: Table.load(CASES / f"ss_85C_sg13_lv_{kind}.npz") for kind in ("nmos", "pmos")}
 
 
 def small_ota(small_tables, edit=None, design=None, passives=None) -> pga.Ota:
@@ -263,7 +263,7 @@ def test_missing_tables_of_a_corner(small_tables):
 
 # the command on a copy of the project
 
-def project(tmp_path: Path, edit=None) -> Path:
+def project(tmp_path: Path, edit=None, crossings=None) -> Path:
     root = tmp_path / "project"
     (root / "signoff").mkdir(parents=True)
     (root / "blocks" / "pga").mkdir(parents=True)
@@ -282,13 +282,15 @@ def project(tmp_path: Path, edit=None) -> Path:
         line = next(line for line in after.splitlines() if line.startswith("lengths_um"))
         design = before + header + after.replace(line, f"lengths_um = {lengths}", 1)
     design = design.replace("finger_um = 0.3", "finger_um = 0.5")
-
-    # the small table holds the slow corner alone, so the crossings go
-    start = design.index("[[pga_ota.sizing.crossing]]")
-    design = design[:start] + design[design.index("[pga_ota.sizing.search]"):]
     design = design.replace("iterations = 60\npopulation = 12", "iterations = 12\npopulation = 8")
     (root / "blocks" / "pga" / "design.toml").write_text(design)
+
+    # the small table holds ss at 85 C alone, which a crossing at a lower supply shares
+    (root / "signoff" / "crossings.toml").write_text(crossings or SLOW_CROSSING)
     return root
+
+
+SLOW_CROSSING = '[[crossing]]\nname = "slow_low"\nprocess = "ss"\nvdd = 1.0\ntemp = 85\nres = "wcs"\ncap = "wcs"\n'
 
 
 def test_size_writes_and_refuses(tmp_path):
@@ -297,8 +299,9 @@ def test_size_writes_and_refuses(tmp_path):
     result, lines, evaluations, runs = pga.size(root, CASES)
     written = json.loads((root / "blocks" / "pga" / "sizing.json").read_text())
     assert written == json.loads(json.dumps(result))
-    assert runs == 1 and evaluations > 0
-    assert lines[0].split() == ["figure", "slow"]
+    assert runs == 2 and evaluations > 0
+    assert lines[0].split() == ["figure", "slow", "slow_low"]
+    assert set(written["crossings"]) == {"slow_low"}
 
     # a supply limit under the least current writes nothing
     fingers = result["groups"]["sink"]["fingers"]
@@ -361,17 +364,21 @@ def test_crossing_may_not_take_a_corner_name(small_tables):
 
 
 @pytest.mark.parametrize("text, message", [
-    ('[[pga_ota.sizing.crossing]]\nname = "cold"\nprocess = "xx"\nvdd = 1.08\ntemp = -40\n', "unknown process"),
-    ('[[pga_ota.sizing.crossing]]\nname = "cold"\nprocess = "ss"\ntemp = -40\n', "crossing cold"),
+    ('[[crossing]]\nname = "cold"\nprocess = "xx"\nvdd = 1.08\ntemp = -40\n', "unknown process"),
+    ('[[crossing]]\nname = "cold"\nprocess = "ss"\ntemp = -40\n', "crossing cold has no vdd"),
+    ("[[crossing]\n", "not a TOML file"),
 ])
 def test_garbled_crossing(tmp_path, text, message):
-    root = project(tmp_path)
-    path = root / "blocks" / "pga" / "design.toml"
-    design = path.read_text()
-    end = design.index("[pga_ota.sizing.search]")
-    path.write_text(design[:end] + text + "\n" + design[end:])
+    root = project(tmp_path, crossings=text)
     with pytest.raises(KitError, match=message):
         pga.crossing_corners(root)
+
+
+def test_missing_crossings(tmp_path):
+    root = project(tmp_path)
+    (root / "signoff" / "crossings.toml").unlink()
+    with pytest.raises(KitError, match="crossings.toml: no such file"):
+        pga.size(root, CASES)
 
 
 def test_follower_that_never_settles_fails():

@@ -169,13 +169,22 @@ class Devices:
     @lru_cache(maxsize=None)
     def follower(self, kind: str, finger_um: float, length_um: float, density: float, vds: float, vcm: float):
         """Operating point of a device whose gate sits at vcm and whose source follows it."""
-        vsb = 0.4
+        vsb, before = 0.4, None
         for _ in range(8):
             point = self.point(kind, finger_um, length_um, density, vds, _volts(vsb))
             following = vcm - point.vgs
             if abs(following - vsb) < 5e-4:
                 return point, following
-            vsb = following
+
+            # secant steps on the source's mismatch, which settle in about half the
+            # lookups of plain substitution
+            mismatch, guess = following - vsb, following
+            if before is not None and mismatch != before[1] and vsb != before[0]:
+                secant = vsb - mismatch * (vsb - before[0]) / (mismatch - before[1])
+                if 0 <= secant <= vcm:
+                    guess = secant
+            before = (vsb, mismatch)
+            vsb = guess
         raise KitError(f"{kind} of L {length_um:g} um at {density:.4g} A/um: its source does not settle below vcm at {self.corner}")
 
     @lru_cache(maxsize=None)
@@ -779,11 +788,19 @@ def assemble(root: Path, tables_folder=None, workers=None, runs=None) -> tuple:
     extra = crossing_corners(root)
     corners = _corners(limits) + extra
 
-    # tables ahead of ngspice, so that missing tables stop at once
-    tables = {
-        corner.name: {kind: load_table(model, corner, folder) for kind, model in (("nmos", devices.nmos), ("pmos", devices.pmos))}
-        for corner in corners
-    }
+    # tables ahead of ngspice, so that missing tables stop at once; corners of one
+    # process and temperature share theirs, which hold the groups' finger widths only
+    # (both types all of them, because a pmos's gds is held to the nmos's)
+    widths = [_number(_table(settings, "groups", name), "finger_um") for name in GROUPS]
+    loaded = {}
+    tables = {}
+    for corner in corners:
+        tables[corner.name] = {}
+        for kind, model in (("nmos", devices.nmos), ("pmos", devices.pmos)):
+            key = (model, corner.process, corner.temp)
+            if key not in loaded:
+                loaded[key] = load_table(model, corner, folder, widths)
+            tables[corner.name][kind] = loaded[key]
     figures, count = passives(corners, _table(settings, "nulling"), Path(runs) if runs else root / "build" / "size" / BLOCK, workers)
     return Ota(design, limits, tables, figures, layout_slots(design), extra), count
 
@@ -816,19 +833,6 @@ def report(result: dict) -> list:
 
 
 def crossing_corners(root: Path) -> list:
-    """The crossings of [[pga_ota.sizing.crossing]], where the loops' rows hold beside the corners."""
-    from ..kit import Corner
-    from ..netlist import design_table
-
-    rows = design_table(CELL, Path(root)).get("sizing", {}).get("crossing", [])
-    if not isinstance(rows, list) or not all(isinstance(row, dict) for row in rows):
-        raise KitError(f"blocks/{BLOCK}/design.toml: crossing must be an array of tables ([[{CELL}.sizing.crossing]])")
-    found = []
-    for row in rows:
-        try:
-            found.append(Corner(**row))
-        except TypeError as error:
-            raise KitError(f"blocks/{BLOCK}/design.toml: crossing {row.get('name', '?')}: {error}") from None
-        except KitError as error:
-            raise KitError(f"blocks/{BLOCK}/design.toml: crossing {row.get('name', '?')}: {error}") from None
-    return found
+    """The project's crossings, where the loops' rows hold beside the corners."""
+    from ..kit import crossings
+    return crossings(Path(root) / "signoff" / "crossings.toml")
