@@ -251,3 +251,69 @@ findings below came out of it.
        a common mode that creeps by 0.19 and 0.21 mV before the step, a step
        followed to 90.5 and 89.5 %, and an offset of 7 mV against the printed
        figure. tests/test_netlist.py holds the sense's connections.
+
+Review of the sizing tool
+-------------------------
+
+The review of the sizing tool rebuilt the sized OTA from a clean clone and
+signed it off, ran the crossing at ff, 85 C and 1.08 V and 40 mismatch samples
+of a new seed, signed off thirteen changed copies, and held the tables and the
+solver's model against direct ngspice operating points and schematic
+simulations of resized copies. Its findings T2 to T5 are repaired apart, and
+their rows come with those repairs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - The device tables held VDS at 0.1, 0.3, 0.6 and 0.9 V only, and gds
+       falls by decades between the first two. A 0.5 um finger of
+       sg13_lv_pmos at ff and -40 C, L 11.3 um, 30 nA/um and 0.2 V read
+       14.6 nS/um against 1.85 nS/um from ngspice. At the hot crossing the
+       model's loads had 115 nS against 6.8 nS, its output common mode was
+       8.5 against 4.2 mV, its open-loop gain 19 dB low, and the common-mode
+       margin had been calibrated with that error in it.
+     - serious
+     - The VDS axis runs from 0.05 to 1.2 V in steps of 12.5 mV up to 0.25 V,
+       25 mV up to 0.5 V, 50 mV up to 0.6 V and 100 mV above, and a table
+       with a wider step is refused. Currents, transconductances, gds and the
+       noise densities are combined geometrically between nodes.
+       ``bladesizer gmid`` compares every table with ngspice halfway between
+       its VDS nodes and fails past 10 %. The common-mode margin was taken
+       again from the corrected model against the previous OTA after
+       extraction at the three corners and three crossings (12 deg, was
+       14 deg), and the solver sized the OTA afresh.
+     - tests/test_gmid.py: the review's point against ngspice (1.85 nS/um,
+       the table within 10 %), points of both devices between the L, VSB and
+       VDS nodes of the committed fast-corner tables within 10 % on ID, gm
+       and gds, a table with one VDS node taken out, steps just past each
+       limit, errors just past 10 % of either sign, the worst error in
+       either order, and garbled simulator output. ``make gmid`` in CI, which
+       fails on any table past 10 % between its VDS nodes.
+       ``bladesizer characterise pga_ota`` in CI, which prints the predicted
+       figures beside the simulated ones at every corner and crossing.
+   * - T6
+     - The solver's hot crossing was ff at 85 C and 1.32 V, while the
+       specification's ranges put the worst hot case at 1.08 V. The OTA
+       passed there after extraction, but the solver never looked.
+     - moderate
+     - One list of the project's crossings, ``signoff/crossings.toml``, which
+       ``bladesizer gmid``, the solver and the characterisation read: ss at
+       1.08 V and -40 C, and ff at 85 C at 1.08 V and at 1.32 V. The two
+       hot crossings share one table. For this OTA the model and the
+       extracted benches both find 1.32 V the worse of the two for the phase
+       margins, the common mode and the supply current, and 1.08 V the worse
+       for the open-loop gain and the unity-gain frequency, so both stay.
+     - tests/test_gmid.py: the tables planned for the corners and crossings,
+       one shared by the hot crossings, and a crossings file that is missing,
+       garbled or takes a corner's name. tests/test_sizing.py: a missing or
+       garbled crossings file stops the solver, and a crossing shares the
+       table of its process and temperature. tests/test_characterise.py: a
+       sizing without a crossing's prediction, or with one the project lacks,
+       is refused.

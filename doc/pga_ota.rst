@@ -44,12 +44,13 @@ Device tables
 -------------
 
 ``bladesizer gmid`` sweeps sg13_lv_nmos and sg13_lv_pmos at the three corners
-of the PGA's specification and at the two crossings of
-``[[pga_ota.sizing.crossing]]`` (ss at 1.08 V and -40 C, ff at 1.32 V and
-85 C), one ngspice job a device and corner. Every table
-point is one finger of a tabulated width, because the kit's lv devices do not
-scale with finger width, and every matched or mirrored group is drawn in
-fingers of one width.
+of the PGA's specification and at the crossings of ``signoff/crossings.toml``:
+ss at 1.08 V and -40 C, and ff at 85 C at 1.08 V and at 1.32 V. A table
+depends on the process and the temperature alone, so the two hot crossings
+share one, and the command runs one ngspice job a device and table. Every
+table point is one finger of a tabulated width, because the kit's lv devices
+do not scale with finger width, and every matched or mirrored group is drawn
+in fingers of one width.
 
 .. list-table::
    :header-rows: 1
@@ -59,7 +60,8 @@ fingers of one width.
    * - VGS
      - -0.4 to 1.2 V in 10 mV steps
    * - VDS
-     - 0.1, 0.3, 0.6, 0.9 V
+     - 0.05 to 0.25 V in 12.5 mV steps, to 0.5 V in 25 mV steps, 0.55 and
+       0.6 V, and to 1.2 V in 100 mV steps (35 points)
    * - VSB
      - 0 to 0.8 V in 0.2 V steps
    * - L
@@ -69,18 +71,51 @@ fingers of one width.
 
 Each point holds PSP's ids, gm, gds, gmb, the intrinsic cgg, cgd and cdd, the
 overlaps cgsol and cgdol, the drain junction cjd, and the noise densities sid
-and sfl. The intrinsic capacitances alone miss most of a drain's load (at
-L = 5 um the gate-drain overlap is about a hundred times the intrinsic cgd), so
-the solver adds the overlaps to the gate and the junction and overlap to the
-drain. A lookup by current density finds VGS at each neighbouring node from
-log(ID) and interpolates linearly in VDS and VSB and in log(L). A lookup by
-VGS interpolates the currents, transconductances and noise geometrically,
-because the current changes several times over between VSB nodes. Every
-lookup outside the table raises an error naming the device, corner and point.
-The sweeps run at ngspice's default gmin of 1e-12 S, as the benches do. In the
-cold slow crossing's PMOS table two sweep points still reach their operating
-point only through ngspice's transient operating point, which the logs under
-``build/gmid/run`` show.
+and sfl, in single precision. The intrinsic capacitances alone miss most of a
+drain's load (at L = 5 um the gate-drain overlap is about a hundred times the
+intrinsic cgd), so the solver adds the overlaps to the gate and the junction
+and overlap to the drain. A table file holds about 70 MB, and 100 MB once
+loaded. The solver loads only the finger widths of its groups, about 65 MB a
+table.
+
+Below saturation the output conductance falls by a decade every few thermal
+voltages, and the drain capacitance moves with it. The first tables held VDS
+at 0.1, 0.3, 0.6 and 0.9 V only and read 7.9 times the gds of a long PMOS in
+weak inversion at 0.2 V (finding T1 of the design review). A first denser
+axis in 25 mV steps up to 0.35 V still missed gds by up to 16 % and the drain
+capacitance by up to 21 % below 0.15 V (a scratch run during this change, not
+kept). The steps above hold every figure the solver uses within 10 % of
+ngspice halfway between two nodes, and a table whose VDS axis leaves a wider
+step is refused as incomplete.
+
+A lookup by current density finds VGS at each neighbouring node from the
+drain current and interpolates between the nodes in VDS, VSB and log(L). A
+lookup by VGS interpolates between the same nodes at one VGS. The drain
+current, the transconductances, gds and the noise densities are interpolated
+geometrically, both along VGS and between nodes, wherever all the values
+involved are positive, and the capacitances linearly. Every lookup outside
+the table raises an error naming the device, the process and temperature, and
+the point. The sweeps run at ngspice's default gmin of 1e-12 S, as the
+benches do.
+
+After the sweeps, ``bladesizer gmid`` compares every table with direct ngspice
+operating points halfway between each two VDS nodes, with L at its shortest,
+middle and longest node, VSB at its lowest and middle node, every finger
+width and 0.1, 1, 10 and 100 nA/um. It fails when the drain current,
+transconductance, body transconductance, output conductance, either noise
+density, or the gate or drain capacitance of the solver lies more than 10 %
+from ngspice at any of these points. In ``make gmid`` of this release the
+worst figures over the ten tables were 6.4 % on gds and 9.4 % on the drain
+capacitance (both sg13_lv_nmos at ff and -40 C, L 16 um, VDS 0.094 and
+0.119 V), and 2.4 % or less on the other figures.
+
+Between the nodes of L and VSB the tables are not compared in CI. The unit
+tests compare the small fast-corner tables of ``tests/cases/gmid`` between
+their L, VSB and VDS nodes within 10 % on the drain current,
+transconductance and output conductance. A scratch comparison during this
+change, not kept, found the drain capacitance of long devices in strong
+inversion near the edge of saturation up to about 21 % off halfway between
+two L nodes, where the solver's devices do not operate.
 
 Sizing
 ------
@@ -115,7 +150,7 @@ The solver chooses whole numbers for every group of the OTA within the
 The currents follow the device tables, not the mirror ratios alone. The
 reference diode sits at a VDS of about 0.19 V, and every mirror carries what
 the reference's VGS gives at its own drain voltage, which raises the output
-sinks by about 14 %. The tail is solved together with the input pair, whose
+sinks by about 14 % (68.3 to 68.8 nA in the model of this release). The tail is solved together with the input pair, whose
 source sets the tail's drain. The loads carry half the tail, and the CMFB
 diode, at the loads' gate voltage but its own drain voltage, asks for a
 little more than its nominal share of each sense pair. Each sense pair then
@@ -137,11 +172,11 @@ driven by the sense pairs through the mirror, with the pole of the CMFB
 diode. The input noise integrates the pair's and the loads' PSP noise
 densities over the noise row's band. The PMOS's gds is never taken below the
 NMOS's at the same length and current density, so the predicted open-loop
-gain is about 15 dB below the simulated one.
+gain is about 13 dB below the simulated one.
 
-Each corner's model must hold the rows below. The crossings hold the
-phase margin, common-mode, gain, slew and headroom rows, and leave the supply
-and noise rows to the corners. The phase margins read the lowest margin over
+Each corner's model must hold the rows below. The crossings of
+``signoff/crossings.toml`` hold the phase margin, common-mode, gain, slew and
+headroom rows, and leave the supply and noise rows to the corners. The phase margins read the lowest margin over
 the falling unity crossings, as the loop bench does.
 
 .. list-table::
@@ -164,7 +199,7 @@ the falling unity crossings, as the loop bench does.
      - the rows' 50 deg and 10 deg
    * - cm_overshoot
      - common-mode phase margin at every code
-     - 48.1 deg (a two-pole loop that overshoots by the row's 20 %) and 14 deg
+     - 48.1 deg (a two-pole loop that overshoots by the row's 20 %) and 12 deg
    * - design table
      - open-loop gain
      - at least 50 dB, which keeps the dominant pole below the pass band
@@ -175,10 +210,62 @@ the falling unity crossings, as the loop bench does.
      - VDS above 2 I_D / g_m in every branch, the outputs swinging 100 mV
      - at least 50 mV
 
-The common-mode loop has more poles than the two of the overshoot formula.
-The first OTA of this topology overshot by 16.6 % at ff and 85 C, where the
-model gives it a common-mode margin of 64 deg, which sets the margin of
-14 deg.
+The common-mode loop has more poles than the two of the overshoot formula, so
+the row carries a margin taken from simulation. The previous release's OTA
+(pair 4/1 um with 3 fingers a unit, loads 0.5/11.3 um with 4 fingers, Miller
+capacitors 34 um square) was simulated after extraction at the three corners
+and the three crossings (``signoff sim signoff/pga.toml ota_cmstep`` with
+``--at temp=-40,27,85``, and with ``--corner fast --at temp=85 --at
+vdd=1.08``). Its worst overshoot over the codes at each point gives the
+margin of a two-pole loop with that overshoot, which is set beside the
+model's common-mode margin from the corrected tables.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - model (deg)
+     - overshoot (%)
+     - two-pole margin (deg)
+     - difference (deg)
+   * - tt
+     - 76.3
+     - 1.64
+     - 69.6
+     - 6.7
+   * - slow
+     - 79.2
+     - 1.89
+     - 69.2
+     - 10.0
+   * - fast
+     - 72.4
+     - 1.30
+     - 70.3
+     - 2.1
+   * - ss, 1.08 V, -40 C
+     - 84.7
+     - 0.20
+     - 73.3
+     - 11.4
+   * - ff, 1.08 V, 85 C
+     - 61.2
+     - 11.75
+     - 56.6
+     - 4.5
+   * - ff, 1.32 V, 85 C
+     - 59.6
+     - 11.80
+     - 56.6
+     - 3.0
+
+The margin of 12 deg covers the largest difference. Near the row's 20 % only
+the two hot, fast points say much, and there the model is 3 to 4.5 deg
+optimistic. Below 2 % of overshoot the two-pole margin moves by several
+degrees for a tenth of a percent, so the larger differences of the other
+points are kept as a cautious bound rather than a measurement. With the
+first tables the model gave the same OTA 64.1 deg at ff, 1.32 V and 85 C, and
+the margin was 14 deg.
 
 The search is scipy's differential evolution over the whole numbers, with the
 seed, the count of iterations and the population of ``[pga_ota.sizing.search]``.
@@ -192,11 +279,11 @@ Predicted and simulated
 -----------------------
 
 ``bladesizer characterise pga_ota`` simulates the schematic netlist at the
-three corners and compares it with the predictions in sizing.json. It fails
-when a branch current lies more than 10 % from its prediction. In this release
-every one of the 54 branch currents lies within 2.2 % (xmsinkp at the slow
-corner is the worst), and the figures compare as below (the predicted figure
-first).
+three corners and the three crossings and compares it with the predictions in
+sizing.json. It fails when a branch current lies more than 10 % from its
+prediction. In ``make characterise`` of this release every one of the 108
+branch currents lies within 0.7 % (xm8 at ff, 1.32 V and 85 C is the worst),
+and the figures compare as below (the predicted figure first).
 
 .. list-table::
    :header-rows: 1
@@ -205,38 +292,66 @@ first).
      - tt
      - slow
      - fast
+     - ss, 1.08 V, -40 C
+     - ff, 1.08 V, 85 C
+     - ff, 1.32 V, 85 C
    * - supply current (nA)
-     - 386.5 / 383.7
-     - 390.9 / 383.9
-     - 383.9 / 383.1
+     - 383.6 / 383.4
+     - 383.6 / 383.7
+     - 383.5 / 382.9
+     - 368.5 / 368.6
+     - 405.2 / 404.1
+     - 405.5 / 404.4
    * - open-loop gain (dB)
-     - 56.0 / 70.7
-     - 50.1 / 66.3
-     - 62.0 / 76.0
+     - 58.2 / 71.7
+     - 53.3 / 67.4
+     - 64.1 / 76.9
+     - 59.1 / 72.7
+     - 54.5 / 68.0
+     - 58.4 / 70.8
    * - UGF at -12 dB (kHz)
-     - 164.9 / 171.9
-     - 119.3 / 123.8
-     - 248.7 / 261.7
+     - 153.3 / 161.6
+     - 111.5 / 117.8
+     - 228.2 / 240.9
+     - 355.2 / 386.7
+     - 103.5 / 105.6
+     - 106.0 / 108.1
    * - phase margin at -12 dB (deg)
-     - 89.9 / 92.5
-     - 91.5 / 93.0
-     - 87.9 / 91.3
+     - 85.4 / 89.0
+     - 86.7 / 89.7
+     - 83.3 / 87.6
+     - 78.5 / 83.7
+     - 63.3 / 65.0
+     - 62.6 / 64.6
    * - input noise, 300 Hz to 6.8 kHz (uVrms)
-     - 13.89 / 14.02
-     - 16.44 / 16.75
-     - 10.89 / 10.93
+     - 13.71 / 13.78
+     - 16.38 / 16.49
+     - 10.65 / 10.69
+     - 11.24 / 11.30
+     - 15.62 / 15.75
+     - 15.49 / 15.57
    * - output common mode at -12 dB (mV)
-     - 3.04 / 3.30
-     - 4.53 / 4.60
-     - 1.76 / 2.00
+     - 3.60 / 3.80
+     - 5.03 / 5.32
+     - 2.16 / 2.33
+     - 2.89 / 3.04
+     - 4.19 / 4.55
+     - 4.31 / 4.68
 
-The solver's own figures beyond these, at the three corners and the cold and
-the hot crossing: lowest phase margin over the codes 88.6, 90.2, 86.9, 62.7
-and 68.5 deg, common-mode margin 76.5, 79.8, 72.5, 84.8 and 64.1 deg, PGA
-input noise 24.4, 26.8 and 21.8 uVrms at the corners, loop gain at 5 kHz 7.6,
-5.6 and 11.0, least headroom 184, 160, 205, 215 and 58 mV. The hot crossing
-holds the loads closest to the edge of saturation, and the cold one the
-phase margin of the 12 dB and 6 dB codes.
+The model's phase margin is 1.7 to 5.2 deg below the simulated one, and its
+unity-gain frequency 2 to 9 % below. With the first tables the model's output
+common mode at the hot crossing was 8.5 mV against 4.2 mV simulated (finding
+T1), and here it is 0.4 mV below.
+
+The solver's own figures beyond these, at the three corners and the three
+crossings in the order of the table: lowest phase margin over the codes 84.1,
+85.4, 82.3, 62.4, 62.6 and 61.8 deg, common-mode margin 76.5, 79.0, 73.2,
+89.3, 61.8 and 60.5 deg, least headroom 172, 147, 191, 212, 53 and 53 mV, and
+at the corners PGA input noise 24.2, 26.8 and 21.7 uVrms and loop gain at
+5 kHz 7.8, 5.8 and 11.4. The hot crossing at 1.32 V binds the common-mode
+margin (60.1 deg) and is the worst of all points for the phase margins and
+the headroom, so it stays among the crossings beside the one at 1.08 V, which
+the specification's ranges name as the worst hot case.
 
 Common-mode feedback
 --------------------
@@ -264,26 +379,26 @@ sense devices of 4/1 um in weak inversion, a sign-off run during the change
 (not kept) showed the step overshooting by 21.7 % at ff and 85 C after
 extraction.
 
-The sense devices are therefore narrow and long, 0.3/11.3 um with 2 fingers,
-where 15 nA is moderate inversion. The device tables give a gm/ID of 24.6 /V
-for a sense device against 32.4 /V for an input device at the typical
-corner, so 2 g_m5 / g_m1 is about 0.38 and the common-mode crossover sits
+The sense devices are therefore narrow and long, 0.3/16 um with 2 fingers,
+where 15 nA is moderate inversion. The device tables give a gm/ID of 22.9 /V
+for a sense device against 32.6 /V for an input device at the typical
+corner, so 2 g_m5 / g_m1 is about 0.35 and the common-mode crossover sits
 well below the differential one.
 
 The price is a larger common-mode offset. The loop settles where the sense
 pairs deliver exactly what the load mirror asks, so a current error in the
 mirror or the tails shows at the outputs divided by g_m5. The drain of a load
 sits one second-stage gate-source voltage below vdd, and that of its diode a
-diode voltage below, so the diode carries about 33.5 nA instead of 30 nA at
-the typical corner, and the output-side sense devices about 16.7 nA against
-15.5 nA for the vcm side. The solver's model, which follows these drain
-voltages through the tables, puts the outputs 3.0, 4.5 and 1.8 mV above vcm
-at the three corners, and the schematic gives 3.3, 4.6 and 2.0 mV.
+diode voltage below, so the diode carries about 33.3 nA instead of 30 nA at
+the typical corner, and the output-side sense devices about 16.6 nA against
+15.3 nA for the vcm side. The solver's model, which follows these drain
+voltages through the tables, puts the outputs 3.6, 5.0 and 2.2 mV above vcm
+at the three corners, and the schematic gives 3.8, 5.3 and 2.3 mV.
 
 The second pole of the common-mode loop sits on the diode's gate, g_m7 over the
-gate capacitance of the diode and both loads, 220 to 270 kHz in the model for
+gate capacitance of the diode and both loads, 287 to 353 kHz in the model for
 the diode's 30 nA and the mirror ratio of 2. Each output carries the gate of
-one sense device, 6.8 um2, and no DC current.
+one sense device, 9.6 um2, and no DC current.
 
 Sizes
 -----
@@ -291,8 +406,12 @@ Sizes
 The solver keeps the currents of the hand sizing before it: a tail of
 120 nA, output sinks of 60 nA, which the slew row asks for, and CMFB tails of
 30 nA. It trades the input pair's and the second stage's area and the Miller
-capacitor down to the noise, phase margin and loop gain rows, and doubles the
-loads and diodes, so that the loads stay saturated at the hot crossing.
+capacitor down to the noise, phase margin, loop gain and common-mode rows. The
+first tables overstated the loads' gds at the hot crossing, and the solver
+had doubled the loads and diodes there. With the corrected tables it keeps two
+load fingers and one diode finger a side, and it lengthens the pair and the
+second stage to 2 um and the sense devices to 16 um for the common-mode
+margin at ff, 1.32 V and 85 C.
 
 .. list-table::
    :header-rows: 1
@@ -307,23 +426,23 @@ loads and diodes, so that the loads stay saturated at the hot crossing.
      - 1, 12, 6 + 6, 3 + 3
    * - input pair
      - nmos
-     - 4/1
+     - 4/2
      - 4 units of 3 a side
    * - loads, CMFB diodes
      - pmos
      - 0.5/11.3
-     - 4 + 4, 2 + 2
+     - 2 + 2, 1 + 1
    * - second stage
      - pmos
-     - 4/1
+     - 4/2
      - 1 a side
    * - CMFB pairs
      - nmos
-     - 0.3/11.3
+     - 0.3/16
      - 2 a device, 4 devices
    * - Miller capacitors
      - cap_cmim
-     - 34 x 34
+     - 33.5 x 33.5
      - 2
    * - nulling resistors
      - rhigh
@@ -333,7 +452,7 @@ loads and diodes, so that the loads stay saturated at the hot crossing.
 Layout
 ------
 
-The cell is 214.3 um wide and 66.2 um high (14188 um2). The two halves are
+The cell is 215.1 um wide and 66.2 um high (14241 um2). The two halves are
 mirror images about the vertical axis. The input pair is a common-centroid
 array, ABBA over two rows with a dummy finger at each end of every row, inside
 a closed ptap ring tied to vss. The CMFB pairs share one ptap ring below it,
@@ -420,56 +539,57 @@ outside -180 to 180 deg prints -180.
      - fast
    * - ota_supply_current (nA)
      - at most 400
+     - 383.4
      - 383.7
-     - 383.9
-     - 383.1
+     - 382.9
    * - ota_dc_gain (dB)
      - at least 60
-     - 70.7
-     - 66.3
-     - 76.0
+     - 71.7
+     - 67.4
+     - 77.0
    * - ota_ugf (kHz), -12 dB network
      - at least 50
-     - 169.2
-     - 122.1
-     - 256.8
+     - 158.4
+     - 115.7
+     - 235.1
    * - ota_phase_margin (deg), -12 dB network
      - at least 60
-     - 90.2
-     - 91.3
-     - 88.3
+     - 87.0
+     - 88.1
+     - 85.0
    * - ota_phase_margin_codes (deg), every code
      - at least 60
-     - 88.6
-     - 89.6
-     - 87.1
+     - 85.1
+     - 86.2
+     - 83.4
    * - ota_output_cm (mV), every code, -40 to 85 C
      - within 20
-     - 4.3
-     - 4.6
-     - 4.2
+     - 4.9
+     - 5.3
+     - 4.7
    * - ota_output_cm_mismatch (mV), 40 samples
      - within 20
-     - 0.3 to 7.9
+     - -0.9 to 8.3
      -
      -
    * - ota_cm_overshoot (%), every code, -40 to 85 C
      - at most 20
-     - 3.3
-     - 1.9
-     - 11.8
+     - 3.5
+     - 2.1
+     - 10.7
    * - ota_gain_step (ms), with the hold
      - at most 5
      - 0.21
      - 0.20
-     - 0.21
+     - 0.22
 
 Crossings
 ---------
 
 ``signoff sim signoff/pga.toml ota ota_loop ota_cmstep ota_gain_step --at
 temp=-40,27,85`` on the extracted netlist of this release gives the figures
-below at each corner and temperature, the worst code each.
+below at each corner and temperature, the worst code each. The last line is
+the same command with ``--corner fast --at temp=85 --at vdd=1.08``.
 
 .. list-table::
    :header-rows: 1
@@ -484,93 +604,103 @@ below at each corner and temperature, the worst code each.
      - overshoot (%)
      - gain step (ms)
    * - tt, -40 C
-     - 376.1
-     - 73.9
-     - 341.8
-     - 86.6
-     - 79.4
-     - 2.3
-     - 0.7
-     - 0.22
+     - 376.0
+     - 74.9
+     - 309.5
+     - 84.6
+     - 83.0
+     - 2.7
+     - 0.8
+     - 0.21
    * - tt, 27 C
-     - 383.7
-     - 70.7
-     - 169.2
-     - 90.2
-     - 88.6
-     - 3.3
-     - 1.6
+     - 383.4
+     - 71.7
+     - 158.4
+     - 87.0
+     - 85.1
+     - 3.8
+     - 1.9
      - 0.21
    * - tt, 85 C
-     - 390.8
-     - 68.4
-     - 109.5
-     - 81.1
-     - 78.9
-     - 4.3
-     - 3.3
+     - 390.5
+     - 69.4
+     - 106.0
+     - 77.3
+     - 75.2
+     - 4.9
+     - 3.5
      - 0.21
    * - ss 1.08 V, -40 C
-     - 368.4
-     - 71.8
-     - 409.3
-     - 80.2
-     - 67.2
-     - 2.5
-     - 0.2
+     - 368.6
+     - 72.7
+     - 368.6
+     - 78.5
+     - 70.8
+     - 3.0
+     - 0.3
      - 0.21
    * - ss 1.08 V, 27 C
      - 376.8
-     - 68.6
-     - 208.8
-     - 92.9
-     - 92.9
-     - 3.6
-     - 0.9
+     - 69.6
+     - 192.5
+     - 90.8
+     - 90.8
+     - 4.2
+     - 1.1
      - 0.21
    * - ss 1.08 V, 85 C
-     - 383.9
-     - 66.3
-     - 122.1
-     - 91.3
-     - 89.6
-     - 4.6
-     - 1.9
+     - 383.7
+     - 67.4
+     - 115.7
+     - 88.1
+     - 86.2
+     - 5.3
+     - 2.1
      - 0.20
    * - ff 1.32 V, -40 C
-     - 383.1
-     - 76.0
-     - 256.8
-     - 88.3
-     - 87.1
-     - 2.0
-     - 1.3
-     - 0.21
+     - 382.9
+     - 77.0
+     - 235.1
+     - 85.0
+     - 83.4
+     - 2.3
+     - 1.5
+     - 0.22
    * - ff 1.32 V, 27 C
-     - 389.8
-     - 72.8
-     - 141.6
-     - 78.5
-     - 75.9
-     - 3.0
-     - 5.9
+     - 389.4
+     - 73.8
+     - 136.0
+     - 74.4
+     - 71.9
+     - 3.4
+     - 5.6
      - 0.21
    * - ff 1.32 V, 85 C
-     - 404.9
-     - 70.0
-     - 108.3
-     - 67.1
-     - 65.5
-     - 4.2
-     - 11.8
+     - 404.4
+     - 70.9
+     - 106.1
+     - 63.3
+     - 62.0
+     - 4.7
+     - 10.7
+     - 0.21
+   * - ff 1.08 V, 85 C
+     - 404.1
+     - 68.0
+     - 103.8
+     - 63.8
+     - 62.7
+     - 4.6
+     - 10.7
      - 0.21
 
-Over 40 mismatch samples at tt the output common mode lies between -1.0 and
-6.8 mV at -40 C, 0.3 and 7.9 mV at 27 C and 1.6 and 8.8 mV at 85 C, with a
-standard deviation near 1.7 mV. Hot and fast silicon is the weak crossing. It
-draws 404.9 nA, past the 400 nA of the stretch row, which the solver holds at
-the corners only, and overshoots by 11.8 % in common mode. The solver holds
-the loops at the cold and the hot crossing, so the lowest phase margin over
-the codes stays at 65.5 deg or more everywhere (a sizing held at the corners
-alone gave 55.9 deg at ss and -40 C in a run during the change, not kept).
-The supply current stays on the crossings study of ``signoff/pending``.
+Over 40 mismatch samples at tt the output common mode lies between -1.7 and
+7.3 mV at -40 C, -0.9 and 8.3 mV at 27 C and -0.3 and 9.4 mV at 85 C, with a
+standard deviation near 2.4 mV, and between -0.1 and 9.0 mV at ff, 1.08 V and
+85 C. Hot and fast silicon is the weak crossing. It draws 404.4 nA at 1.32 V
+and 404.1 nA at 1.08 V, past the 400 nA of the stretch row, which the solver
+holds at the corners only, and overshoots by 10.7 % in common mode. The
+solver holds the loops at the three crossings, so the lowest phase margin
+over the codes stays at 62.0 deg or more everywhere, against 61.8 deg in its
+model. The supply current stays on the crossings study of
+``signoff/pending``.
