@@ -789,20 +789,12 @@ def misses(results: dict) -> list[str]:
 
 
 def compare(table: Table, corner: Corner, points, folder, kit=None, workers=None) -> dict[str, Miss]:
-    """Worst relative error of each of FIGURES over the points (finger, L, density, VDS, VSB)
-    that the table can look up, against ngspice at the table's VGS."""
+    """Worst relative error of each of FIGURES over the points (finger, L, density, VDS, VSB),
+    against ngspice at the table's VGS; a point outside the table fails."""
     if table.process != corner.process or table.temp != corner.temp:
         raise TableError(f"{table.source}: holds {table.label}, not {condition(corner)}")
-    looked, placed = [], []
-    for finger, length, density, vds, vsb in points:
-        try:
-            found = table.at_density(finger, length, density, vds, vsb)
-        except TableError:
-            continue
-        looked.append(found)
-        placed.append((finger, length, found.vgs, vds, vsb))
-    if not looked:
-        raise TableError(f"{table.source}: none of the {len(points)} points lies inside the table")
+    looked = [table.at_density(finger, length, density, vds, vsb) for finger, length, density, vds, vsb in points]
+    placed = [(finger, length, found.vgs, vds, vsb) for (finger, length, _, vds, vsb), found in zip(points, looked)]
     polarity = 1 if table.device == device_model("nmos") else -1
     simulated = direct(table.device, polarity, corner, placed, folder, kit, workers)
     tabulated = {quantity: np.array([getattr(found, quantity) for found in looked]) for quantity in QUANTITIES}

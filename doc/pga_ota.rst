@@ -109,13 +109,14 @@ worst figures over the ten tables were 6.4 % on gds and 9.4 % on the drain
 capacitance (both sg13_lv_nmos at ff and -40 C, L 16 um, VDS 0.094 and
 0.119 V), and 2.4 % or less on the other figures.
 
-Between the nodes of L and VSB the tables are not compared in CI. The unit
+``bladesizer gmid`` compares the tables between their VDS nodes only. The unit
 tests compare the small fast-corner tables of ``tests/cases/gmid`` between
 their L, VSB and VDS nodes within 10 % on the drain current,
 transconductance and output conductance. A scratch comparison during this
 change, not kept, found the drain capacitance of long devices in strong
-inversion near the edge of saturation up to about 21 % off halfway between
-two L nodes, where the solver's devices do not operate.
+inversion (300 nA/um) near the edge of saturation up to about 21 % off
+halfway between two L nodes. The solver never looks up a length between
+nodes, because every length of its design table is a node.
 
 Sizing
 ------

@@ -80,25 +80,20 @@ def test_sizing_garbled():
         char.read_sizing(CASES / "pga_ota_sizing_truncated.json", "pga_ota", NAMES)
 
 
-def test_sizing_without_a_corner(tmp_path):
+@pytest.mark.parametrize("part, name, message", [
+    ("predicted", "slow", "no prediction for corner slow"),
+    ("crossings", "fast_hot_1v08", "no prediction for crossing fast_hot_1v08"),
+    ("crossings", None, "no 'crossings' object"),
+])
+def test_sizing_without_a_point(tmp_path, part, name, message):
     data = json.loads(SIZING.read_text())
-    del data["predicted"]["slow"]
+    if name:
+        del data[part][name]
+    else:
+        del data[part]
     path = tmp_path / "sizing.json"
     path.write_text(json.dumps(data))
-    with pytest.raises(KitError, match="no prediction for corner slow"):
-        char.read_sizing(path, "pga_ota", NAMES, CROSSINGS)
-
-
-def test_sizing_without_a_crossing(tmp_path):
-    data = json.loads(SIZING.read_text())
-    del data["crossings"]["fast_hot_1v08"]
-    path = tmp_path / "sizing.json"
-    path.write_text(json.dumps(data))
-    with pytest.raises(KitError, match="no prediction for crossing fast_hot_1v08"):
-        char.read_sizing(path, "pga_ota", NAMES, CROSSINGS)
-    del data["crossings"]
-    path.write_text(json.dumps(data))
-    with pytest.raises(KitError, match="no 'crossings' object"):
+    with pytest.raises(KitError, match=message):
         char.read_sizing(path, "pga_ota", NAMES, CROSSINGS)
 
 

@@ -309,10 +309,12 @@ def test_simulated_figure_that_is_not_positive_fails():
     assert gmid.misses({"table.npz": worst})
 
 
-def test_compare_needs_a_point_inside(tmp_path):
+def test_compare_refuses_a_point_outside(tmp_path):
     table = gmid.Table.load(FAST["nmos"])
-    with pytest.raises(gmid.TableError, match="none of the 1 points"):
-        gmid.compare(table, corner("fast"), [(0.5, 20.0, 1e-9, 0.2, 0.0)], tmp_path)
+    with pytest.raises(gmid.TableError, match="L 20.0 um is outside the table"):
+        gmid.compare(table, corner("fast"), [T1, (0.5, 20.0, 1e-9, 0.2, 0.0)], tmp_path)
+    with pytest.raises(gmid.TableError, match="no operating point to simulate"):
+        gmid.compare(table, corner("fast"), [], tmp_path)
     with pytest.raises(gmid.TableError, match="not ss, 85 C"):
         gmid.compare(table, corner("slow"), [T1], tmp_path)
 
@@ -432,3 +434,17 @@ def test_missing_output(tiny_run, tmp_path):
     (folder / "sweep_0_0.raw").unlink()
     with pytest.raises(gmid.TableError, match="sweep_0_0.raw"):
         gmid.collect(folder, "sg13_lv_nmos", 1, TINY)
+
+
+def test_check_fails_on_a_table_past_the_limit(monkeypatch, tmp_path):
+    monkeypatch.setattr(gmid, "compare", lambda table, corner, points, folder, workers=None: worst_of([0.0, 0.11]))
+    with pytest.raises(gmid.TableError, match=r"ff_m40C_sg13_lv_nmos.npz: id \+11.0 %"):
+        gmid.check([FAST["nmos"]], corners(LIMITS), tmp_path)
+    monkeypatch.setattr(gmid, "compare", lambda table, corner, points, folder, workers=None: worst_of([0.0, 0.09]))
+    [(path, found, worst)] = gmid.check([FAST["nmos"]], corners(LIMITS), tmp_path)
+    assert found.name == "fast" and worst["gds"].error == pytest.approx(0.09)
+
+
+def test_check_needs_a_corner_of_the_table(tmp_path):
+    with pytest.raises(gmid.TableError, match="no corner has ff at -40 C"):
+        gmid.check([FAST["nmos"]], [corner("tt"), corner("slow")], tmp_path)
