@@ -176,8 +176,8 @@ class Devices:
             if abs(following - vsb) < 5e-4:
                 return point, following
 
-            # secant steps on the source's mismatch, which settle in about half the
-            # lookups of plain substitution
+            # secant steps on the source's mismatch, which settle in fewer lookups
+            # than plain substitution
             mismatch, guess = following - vsb, following
             if before is not None and mismatch != before[1] and vsb != before[0]:
                 secant = vsb - mismatch * (vsb - before[0]) / (mismatch - before[1])
