@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from numbers import Real
 from pathlib import Path
 
-from .kit import Corner, KitError, corners, crossings, kit, limits
+from .kit import CROSSINGS, Corner, KitError, corners, crossings, kit, limits
 from .netlist import CELLS, netlist_path, read_subcircuit
 from .netlist import read_sizing as sizing_file
 from .spice import corner_header, run_many
@@ -17,7 +17,6 @@ TOLERANCE = 0.10
 SETUPS = {
     "pga_ota": ("signoff/pga.limits.toml", "benches/pga", "x0"),
 }
-CROSSINGS = "signoff/crossings.toml"
 
 # the bench that prints each figure
 FIGURES = {
@@ -114,6 +113,17 @@ def _finite(value) -> bool:
     return isinstance(value, Real) and not isinstance(value, bool) and math.isfinite(value)
 
 
+def _same_names(wanted, found, missing, extra) -> None:
+    """Fails with missing(names) for what wanted has and found lacks, and with
+    extra(names) for what found has and wanted lacks."""
+    absent = [name for name in wanted if name not in found]
+    if absent:
+        raise KitError(missing(", ".join(absent)))
+    unknown = [name for name in found if name not in wanted]
+    if unknown:
+        raise KitError(extra(", ".join(unknown)))
+
+
 def read_sizing(path, cell: str, corner_names, crossing_names=()) -> dict:
     path = Path(path)
     data = sizing_file(path, cell)
@@ -123,12 +133,8 @@ def read_sizing(path, cell: str, corner_names, crossing_names=()) -> dict:
         predicted = data.get(part, {} if part == "crossings" and not names else None)
         if not isinstance(predicted, dict):
             raise KitError(f"{path}: no '{part}' object")
-        missing = [name for name in names if name not in predicted]
-        if missing:
-            raise KitError(f"{path}: no prediction for {kind} {', '.join(missing)}")
-        extra = [name for name in predicted if name not in names]
-        if extra:
-            raise KitError(f"{path}: predicts {kind} {', '.join(extra)}, which {source} does not have")
+        _same_names(names, predicted, lambda found: f"{path}: no prediction for {kind} {found}",
+                    lambda found: f"{path}: predicts {kind} {found}, which {source} does not have")
         entries.update({name: (f"{path}: {part}.{name}", predicted[name]) for name in names})
 
     result = {}
@@ -142,12 +148,8 @@ def read_sizing(path, cell: str, corner_names, crossing_names=()) -> dict:
         if not isinstance(branches, dict) or not branches:
             raise KitError(f"{where} has no 'branches_na' object")
 
-        absent = [figure for figure in FIGURES if figure not in figures]
-        if absent:
-            raise KitError(f"{where}.figures lacks {', '.join(absent)}")
-        unknown = [figure for figure in figures if figure not in FIGURES]
-        if unknown:
-            raise KitError(f"{where}.figures has {', '.join(unknown)}, which no bench prints")
+        _same_names(FIGURES, figures, lambda found: f"{where}.figures lacks {found}",
+                    lambda found: f"{where}.figures has {found}, which no bench prints")
         for figure, value in figures.items():
             if figure in DIFFERENCES and not _finite(value):
                 raise KitError(f"{where}.figures.{figure} must be a finite number, got {value!r}")
@@ -209,12 +211,8 @@ def simulated_branches(figures: dict) -> dict:
 
 
 def compare_branches(corner: str, predicted: dict, simulated: dict, order=None) -> list[Branch]:
-    missing = [name for name in predicted if name not in simulated]
-    if missing:
-        raise KitError(f"{corner}: branch {', '.join(missing)} predicted but not simulated")
-    unpredicted = [name for name in simulated if name not in predicted]
-    if unpredicted:
-        raise KitError(f"{corner}: branch {', '.join(unpredicted)} simulated but not predicted")
+    _same_names(predicted, simulated, lambda found: f"{corner}: branch {found} predicted but not simulated",
+                lambda found: f"{corner}: branch {found} simulated but not predicted")
     names = order or list(predicted)
     return [Branch(corner, name, float(predicted[name]), float(simulated[name])) for name in names]
 

@@ -3,7 +3,7 @@ import importlib
 import sys
 from pathlib import Path
 
-from .kit import KitError
+from .kit import CROSSINGS, KitError
 
 
 def _module(name: str):
@@ -51,8 +51,8 @@ def main(argv=None) -> int:
     gmid.add_argument("--vds", type=_values, metavar="LIST", help="drain-source voltages in V, comma-separated")
     gmid.add_argument("--vsb", type=_values, metavar="LIST", help="source-bulk voltages in V, comma-separated")
     gmid.add_argument("--vgs-step", type=float, metavar="V", help="gate sweep step in V (default 0.01)")
-    gmid.add_argument("--crossings", type=Path, default=Path("signoff/crossings.toml"), metavar="FILE",
-                      help="the project's crossings, tabulated beside the corners (default signoff/crossings.toml)")
+    gmid.add_argument("--crossings", type=Path, default=CROSSINGS, metavar="FILE",
+                      help=f"the project's crossings, tabulated beside the corners (default {CROSSINGS})")
     gmid.add_argument("--no-crossings", action="store_true", help="leave out the crossings")
     gmid.add_argument("--out", type=Path, default=Path("build/gmid"), metavar="FOLDER", help="default build/gmid")
     gmid.add_argument("-j", "--jobs", type=int, metavar="N", help="parallel ngspice runs (default: one a core)")

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .kit import Corner, KitError
+from .kit import CROSSINGS, Corner, KitError
 from .kit import corners as read_corners
 from .kit import crossings as read_crossings
 from .kit import kit as find_kit
@@ -17,7 +17,7 @@ from .spice import DEFAULT_KIT, corner_header, run_many
 FORMAT_VERSION = 3
 DEFAULT_FOLDER = Path("build/gmid")
 DEFAULT_LIMITS = Path("signoff/pga.limits.toml")
-DEFAULT_CROSSINGS = Path("signoff/crossings.toml")
+DEFAULT_CROSSINGS = CROSSINGS
 BOLTZMANN = 1.380649e-23
 
 VGS_START = -0.4

@@ -12,6 +12,9 @@ class KitError(Exception):
 
 DEFAULT_PDK_ROOT = "/opt/pdk"
 
+# the project's crossings of the specification's ranges, from its root
+CROSSINGS = Path("signoff/crossings.toml")
+
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PASSIVE_CORNERS = ("typ", "bcs", "wcs")
 

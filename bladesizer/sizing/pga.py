@@ -834,5 +834,5 @@ def report(result: dict) -> list:
 
 def crossing_corners(root: Path) -> list:
     """The project's crossings, where the loops' rows hold beside the corners."""
-    from ..kit import crossings
-    return crossings(Path(root) / "signoff" / "crossings.toml")
+    from ..kit import CROSSINGS, crossings
+    return crossings(Path(root) / CROSSINGS)
