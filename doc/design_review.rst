@@ -36,8 +36,9 @@ First review
        calculation of R_F x period / closed with the charge of half the
        string's capacitance within 6 %, which the formula without the charge
        misses, an ideal switched resistor through the bench, and the charge
-       fit on runs given in either order. The f_low and gain rows and the
-       noise bench's R_eff against swres come with the PGA benches.
+       fit on runs given in either order. The tran bench holds the f_low row
+       after extraction at every corner in signoff's run; the noise bench's
+       R_eff against swres comes with the noise bench.
    * - R2
      - Parked capacitor units stay on circuit nodes: parked C_I units pull the
        -12 dB upper corner to about 2.4 kHz, and parked C_F units load the
@@ -51,9 +52,9 @@ First review
        8/16 and 4/16 pF.
      - tests/test_network.py: the array's netlist holds the banks of both
        sides, the decoder's selections give 12 to -12 dB in steps of 6 dB, and
-       its transistors give that truth table at the three corners. The five
-       gain rows at every corner, with f_high and f_low printed at every code,
-       come with the PGA benches.
+       its transistors give that truth table at the three corners. The tran
+       and gains benches hold the five gain rows after extraction at every
+       corner in signoff's run, and print f_low and f_high at every code.
    * - R3
      - The phase-margin row covered only the -12 dB code.
      - serious
@@ -68,8 +69,10 @@ First review
        the solver's gain model carries the band-edge loss.
      - tests/test_tones.py: the post script of the tran bench on a synthetic
        two-pole response, tones just either side of the -3 dB points, two
-       peaks in either order and garbled files. The gain rows after
-       extraction come with the PGA benches in CI.
+       peaks in either order, two codes in either order and garbled files.
+       The tran and gains benches read the gains at the band's centre after
+       extraction in signoff's run; benches/pga/tran_ac.py compared the tran
+       bench once with an .ac of the schematic (doc/pga.rst).
    * - R5
      - The start-up row passed a PGA resting with both outputs at 0 V, and the
        virtual grounds recover with a 3.2 ms time constant that the outputs do

@@ -133,30 +133,94 @@ standard deviation of 2.5 mV.
 20 kHz, all whole multiples of 100 Hz, at 12 dB with phi held closed for
 0.5 ms and then closed for 333 ns in every 20 us. After 4 ms of settling it
 writes the differential input and output of one 10 ms window on a 1 us step.
+``benches/pga/gains.sp`` runs the same stimulus at codes 1 to 4 in turn by
+alterparam, each from its own operating point with the hold, and writes one
+file a code. Both take the stimulus from ``benches/pga/tones.inc``, whose
+two phi sources are pulses, so that the end of the hold and every clock edge
+are breakpoints of the simulator. They run with KLU, which factors the
+extracted netlist's matrix about a hundred times faster than the default
+solver (without it no corner finished in 40 minutes), and with Gear's second
+order: in a scratch run the trapezoidal rule lost its time step at a clock
+edge at the fast corner at -6 dB.
+
 ``benches/pga/tones.py`` takes each tone's gain from the DFT of both over the
 window, finds the -3 dB points below and above the greatest gain by
 interpolating in dB over log frequency between neighbouring tones, and reads
-the gain at their geometric mean. It exits non-zero on a file it cannot read,
-on steps that are not uniform, on a window shorter than the tones' common
-period, and on a band whose edge no tone passes. tests/test_tones.py holds it
-to a two-pole response, a tone just either side of the -3 dB point at each
-edge, two peaks in either order, and missing and garbled files.
+the gain at their geometric mean. With no argument it reads ``tones.txt`` and
+prints gain_db, f_low_hz and f_high_hz; with names (``6db 0db m6db m12db``)
+it reads ``tones_NAME.txt`` for each and prints gain_NAME, f_low_NAME_hz and
+f_high_NAME_hz. It exits non-zero on a file it cannot read, on steps that
+are not uniform, on a window shorter than the tones' common period, and on a
+band whose edge no tone passes. tests/test_tones.py holds it to a two-pole
+response, a tone just either side of the -3 dB point at each edge, two peaks
+in either order, two codes of unequal gain named in either order, and
+missing and garbled files.
 
-On the schematic at tt (a run made here, its script not kept) the bench reads
-11.82 dB, 196.0 Hz and 7829 Hz. An .ac of the same netlist with each string
-replaced by a resistor of its swres R_eff, 195.9 MOhm, read at the same tones
-gives 11.82 dB, 195.3 Hz and 7824 Hz. After extraction ``signoff sim
-signoff/pga.toml tran`` of this release did not finish any of the three
-corners within 40 minutes, so the bench is not yet listed in
-``signoff/pga.toml`` and its rows stay on ``signoff/pending``, with those of
-the gains, noise, loop, cmstep and startup benches.
+The second simulation is ``benches/pga/tran_ac.py``, run by hand: an .ac of
+the schematic at 12 dB with each string replaced by a resistor of its swres
+R_eff, read at the same tones through the same band(). At tt with 195.9 MOhm
+it gives 11.8228 dB, 195.27 Hz and 7829.7 Hz; ``signoff sim
+signoff/pga.toml tran --schematic --corner tt`` of this release reads
+11.8206 dB, 196.0 Hz and 7827.4 Hz.
+
+After extraction, from ``signoff sim signoff/pga.toml tran gains`` of this
+release with the trapezoidal rule (scratch runs before the change to Gear;
+the figures of CI's run are in ``build/signoff/pga/report.json``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - slow
+     - fast
+   * - gain_12db (dB)
+     - 11.5 to 12.5
+     - 11.79
+     - 11.75
+     - 11.78
+   * - f_low (Hz)
+     - at most 400
+     - 196.5
+     - 168.2
+     - 250.1
+   * - f_high (Hz)
+     - at least 5000
+     - 7355
+     - 5935
+     - 9249
+   * - gain_6db (dB)
+     - 5.5 to 6.5
+     - 5.79
+     - 5.76
+     - 
+   * - gain_0db (dB)
+     - -0.5 to 0.5
+     - -0.20
+     - -0.24
+     - 
+   * - gain_m6db (dB)
+     - -6.5 to -5.5
+     - -6.23
+     - -6.26
+     - -6.25 (Gear)
+   * - gain_m12db (dB)
+     - -12.5 to -11.5
+     - -12.21
+     - -12.24
+     - 
+
+At the fast corner the trapezoidal run stopped at -6 dB, and a scratch run of
+that code alone with Gear read -6.2499 dB; the other fast codes are read by
+CI's run.
 
 Checks and faults
 -----------------
 
 ``bladesizer check pga`` reads ``build/gds/pga.gds`` and holds the OTA's input
 pair inside its closed ptap ring on vss, as it stands in the whole cell.
-Two planted faults run in signoff's faults check:
+Three planted faults run in signoff's faults check:
 
 .. list-table::
    :header-rows: 1
@@ -172,6 +236,12 @@ Two planted faults run in signoff's faults check:
      - ``tests/faults/open_cmfb.patch`` leaves out the cmfb trunk between the
        sense pairs and the first-stage loads
      - lvs of pga_ota, one net of the schematic split in two in the layout
+   * - halved_cf
+     - ``tests/faults/halved_cf.patch`` draws and netlists every C_F unit at
+       half its area (18.22 um square); the faulted caparray and pga passed
+       drc, lvs and pex in a scratch run, and tran_ac.py on its schematic
+       reads 17.59 dB at 12 dB
+     - spec:gain_12db after extraction
 
 Limits of this layout
 ---------------------

@@ -337,3 +337,24 @@ def test_missing_design_table_fails_the_command(tmp_path):
     result = bladesizer(copy, "check", "pga_ota")
     assert result.returncode == 1
     assert "design.toml not found" in result.stderr
+
+
+def test_halved_cf_patch_halves_only_the_feedback_units(tmp_path):
+    # signoff's faults check runs this patch through the tran bench; here it
+    # must still apply and shrink the C_F units alone, in the netlist and the drawing
+    copy = copy_project(tmp_path)
+    with (FAULTS / "halved_cf.patch").open() as handle:
+        subprocess.run(["patch", "-p1", "--quiet"], cwd=copy, stdin=handle, check=True)
+    written = bladesizer(copy, "netlist", "pga_caparray")
+    assert written.returncode == 0, written.stderr
+    sizes = {}
+    for line in (copy / "blocks" / "pga" / "pga_caparray.spice").read_text().splitlines():
+        if line.startswith("xc"):
+            sizes.setdefault(line[:3], set()).add(line.split()[-2])
+    assert sizes == {"xci": {"w=25.765u"}, "xcf": {"w=18.22u"}}
+    drawn = bladesizer(copy, "draw", "pga_caparray")
+    assert drawn.returncode == 0, drawn.stderr
+    layout = db.Layout()
+    layout.read(str(copy / "build" / "gds" / "pga_caparray.gds"))
+    sides = sorted({cell.name for cell in layout.each_cell() if "cmim" in cell.name.lower()})
+    assert len(sides) == 2, sides

@@ -97,10 +97,32 @@ def test_the_greater_of_two_peaks_sets_the_edges_in_either_order(swap):
 def test_script_on_a_written_waveform(tmp_path, two_pole, monkeypatch, capsys):
     write(tmp_path / "tones.txt", two_pole)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert tones.main(["twelve"]) == 0
+    assert tones.main([]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert set(printed) == {"twelve_gain_db", "twelve_f_low_hz", "twelve_f_high_hz"}
-    assert float(printed["twelve_f_low_hz"]) == pytest.approx(200, rel=0.06)
+    assert set(printed) == {"gain_db", "f_low_hz", "f_high_hz"}
+    assert float(printed["f_low_hz"]) == pytest.approx(200, rel=0.06)
+
+
+def test_script_on_named_waveforms_reads_each_file(tmp_path, monkeypatch, capsys):
+    # two codes of unequal gain, in both orders of the names
+    write(tmp_path / "tones_6db.txt", waveform(lambda f: band_pass(f, gain=2.0)))
+    write(tmp_path / "tones_m6db.txt", waveform(lambda f: band_pass(f, gain=0.5)))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    for names in (["6db", "m6db"], ["m6db", "6db"]):
+        assert tones.main(names) == 0
+        printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+        assert set(printed) == {f"{key}_{name}{unit}" for name in names for key, unit in (("gain", ""), ("f_low", "_hz"), ("f_high", "_hz"))}
+        centre = 20 * math.log10(abs(band_pass(math.sqrt(200 * 9000))))
+        assert float(printed["gain_6db"]) == pytest.approx(centre + 20 * math.log10(0.5), abs=0.05)
+        assert float(printed["gain_m6db"]) == pytest.approx(centre + 20 * math.log10(0.125), abs=0.05)
+
+
+def test_script_fails_when_one_named_waveform_is_missing(tmp_path, two_pole, monkeypatch, capsys):
+    write(tmp_path / "tones_6db.txt", two_pole)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert tones.main(["6db", "0db"]) == 1
+    captured = capsys.readouterr()
+    assert "tones_0db.txt" in captured.err and captured.out == ""
 
 
 @pytest.mark.parametrize("garble, message", [

@@ -97,21 +97,25 @@ def band(tones, levels) -> tuple[float, float, float]:
 
 
 def main(argv=None) -> int:
-    """Prints gain_db, f_low_hz and f_high_hz of the run in SIGNOFF_DIR, the
-    names prefixed by the argument if one is given; a file it cannot read or a
-    band whose edges it cannot find exits non-zero."""
+    """With no argument, reads tones.txt in SIGNOFF_DIR and prints gain_db,
+    f_low_hz and f_high_hz; with names, reads tones_NAME.txt for each and
+    prints gain_NAME, f_low_NAME_hz and f_high_NAME_hz. A file it cannot read
+    or a band whose edges it cannot find exits non-zero."""
     argv = sys.argv[1:] if argv is None else argv
-    prefix = f"{argv[0]}_" if argv else ""
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        times, inputs, outputs = read(folder / "tones.txt")
-        gain, f_low, f_high = band(TONES_HZ, gains(times, inputs, outputs))
-    except ToneError as error:
-        print(f"tones: {error}", file=sys.stderr)
-        return 1
-    print(f"{prefix}gain_db = {gain:.4f}")
-    print(f"{prefix}f_low_hz = {f_low:.2f}")
-    print(f"{prefix}f_high_hz = {f_high:.1f}")
+    runs = [(f"tones_{name}.txt", f"_{name}") for name in argv] or [("tones.txt", "")]
+    found = []
+    for file, suffix in runs:
+        try:
+            times, inputs, outputs = read(folder / file)
+            found.append((suffix, band(TONES_HZ, gains(times, inputs, outputs))))
+        except ToneError as error:
+            print(f"tones: {error}", file=sys.stderr)
+            return 1
+    for suffix, (gain, f_low, f_high) in found:
+        print(f"gain{suffix or '_db'} = {gain:.4f}")
+        print(f"f_low{suffix}_hz = {f_low:.2f}")
+        print(f"f_high{suffix}_hz = {f_high:.1f}")
     return 0
 
 
