@@ -96,6 +96,13 @@ def band(tones, levels) -> tuple[float, float, float]:
     raise ToneError(f"the centre at {centre:.1f} Hz lies outside the tones")
 
 
+def report(gain: float, f_low: float, f_high: float, suffix: str = "") -> None:
+    """Prints a band's three figures, their names carrying the suffix."""
+    print(f"gain{suffix or '_db'} = {gain:.4f}")
+    print(f"f_low{suffix}_hz = {f_low:.2f}")
+    print(f"f_high{suffix}_hz = {f_high:.1f}")
+
+
 def main(argv=None) -> int:
     """With no argument, reads tones.txt in SIGNOFF_DIR and prints gain_db,
     f_low_hz and f_high_hz; with names, reads tones_NAME.txt for each and
@@ -112,10 +119,8 @@ def main(argv=None) -> int:
         except ToneError as error:
             print(f"tones: {error}", file=sys.stderr)
             return 1
-    for suffix, (gain, f_low, f_high) in found:
-        print(f"gain{suffix or '_db'} = {gain:.4f}")
-        print(f"f_low{suffix}_hz = {f_low:.2f}")
-        print(f"f_high{suffix}_hz = {f_high:.1f}")
+    for suffix, figures in found:
+        report(*figures, suffix)
     return 0
 
 

@@ -73,10 +73,7 @@ def main(argv=None) -> int:
         return 2
     printed = run(deck(reff, found[0]), ROOT / "build" / "tran_ac" / name)
     levels = [printed[f"tone{index}_db"] for index in range(len(tones.TONES_HZ))]
-    gain, f_low, f_high = tones.band(tones.TONES_HZ, levels)
-    print(f"gain_db = {gain:.4f}")
-    print(f"f_low_hz = {f_low:.2f}")
-    print(f"f_high_hz = {f_high:.1f}")
+    tones.report(*tones.band(tones.TONES_HZ, levels))
     return 0
 
 
