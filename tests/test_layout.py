@@ -116,3 +116,34 @@ def test_other_sizes_draw_and_pass_the_own_checks(tmp_path, sizes):
     assert draw("pga_ota", root).is_file()
     results = run("pga_ota", root)
     assert all(result.passed for result in results), [result.report("pga_ota") for result in results]
+
+
+def test_kit_library_loads_with_the_shared_temporary_folder_taken(tmp_path):
+    # The kit's library writes NAME_pre.py for each PCell module to the
+    # temporary folder and deletes it; two drawing processes that start
+    # together delete each other's file. A folder in each of those names makes
+    # any write there fail, so this load passes only if it writes elsewhere.
+    import os
+    import subprocess
+    import sys
+
+    from bladesizer.kit import kit
+
+    modules = kit("ihp-sg13g2").klayout_tech / "python" / "sg13g2_pycell_lib" / "ihp"
+    names = [path.stem for path in modules.glob("*_code.py")]
+    assert "bondpad_code" in names
+    for name in names:
+        (tmp_path / f"{name}_pre.py").mkdir()
+    script = (
+        "import tempfile\n"
+        "from bladesizer.layout.tech import register\n"
+        "register()\n"
+        "print(tempfile.gettempdir())\n"
+    )
+    done = subprocess.run(
+        [sys.executable, "-c", script], env={**os.environ, "TMPDIR": str(tmp_path)},
+        capture_output=True, text=True, timeout=120,
+    )
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert done.stdout.strip().splitlines()[-1] == str(tmp_path)
+    assert sorted(path.name for path in tmp_path.iterdir()) == sorted(f"{name}_pre.py" for name in names)

@@ -1,6 +1,7 @@
 import json
 import os
 import sys
+import tempfile
 from contextlib import contextmanager
 from functools import cache
 
@@ -108,11 +109,19 @@ def register() -> None:
     for path in (folder, folder / "pycell4klayout-api" / "source" / "python"):
         if str(path) not in sys.path:
             sys.path.append(str(path))
+    # The kit's library writes each PCell module, preprocessed, to a fixed name
+    # in the temporary folder and deletes it after the import, so two drawing
+    # processes that start together delete each other's file. Each import gets
+    # a temporary folder of its own.
+    shared = tempfile.tempdir
     try:
-        with _quiet():
+        with tempfile.TemporaryDirectory(prefix="bladesizer-kit-") as own, _quiet():
+            tempfile.tempdir = own
             import sg13g2_pycell_lib  # noqa: F401
     except ImportError as error:
         raise KitError(f"cannot load the kit's PCell library from {folder}: {error}") from None
+    finally:
+        tempfile.tempdir = shared
     if LIBRARY not in db.Library.library_names():
         raise KitError(f"the PCell library {LIBRARY} did not register")
 
