@@ -37,8 +37,10 @@ First review
        string's capacitance within 6 %, which the formula without the charge
        misses, an ideal switched resistor through the bench, and the charge
        fit on runs given in either order. The tran bench holds the f_low row
-       after extraction at every corner in signoff's run; the noise bench's
-       R_eff against swres comes with the noise bench.
+       after extraction at every corner in signoff's run. The noise bench
+       reads the string's R_eff in the PGA from a clocked step: 197.2 MOhm on
+       the schematic at tt against the swres bench's 195.9, and after
+       extraction 5 to 7 % below the swres cell's own (doc/pga.rst).
    * - R2
      - Parked capacitor units stay on circuit nodes: parked C_I units pull the
        -12 dB upper corner to about 2.4 kHz, and parked C_F units load the
@@ -60,8 +62,11 @@ First review
      - serious
      - The row phase_margin_codes holds the lowest margin over all codes and
        both switch states.
-     - The loop bench with the PGA benches. The OTA's own stretch row
-       ota_phase_margin measures the -12 dB network now.
+     - The loop bench holds phase_margin and phase_margin_codes on the
+       extracted PGA at every corner in signoff's run, both switch states at
+       every code (lowest 71.2 deg, at -6 dB with the strings closed, in the
+       run of doc/pga.rst). tests/test_loop.py: the worst run moved between
+       codes and states.
    * - R4
      - Gains read at 1 kHz sit close to the band edges and lose up to 0.44 dB.
      - moderate
@@ -81,8 +86,11 @@ First review
      - The start-up figure also holds the virtual grounds to 20 mV of vcm. phi
        is held closed for 0.5 ms after reset, and the OTA and CMFB must leave
        the all-zero state on their own.
-     - The startup row at every corner and at ss -40 C, and the planted fault
-       no_powerup_hold, with the PGA benches.
+     - The startup row at every corner in signoff's run and at ss -40 C
+       (doc/pga.rst), and the planted fault no_powerup_hold, which takes the
+       hold out of the startup bench and fails spec:startup in signoff's
+       faults check. tests/test_startup.py: each of the four terms just
+       either side of 20 mV.
    * - R6
      - The squarer's quiescent current follows the PGA's common-mode error
        and flows into the integrator.
@@ -169,9 +177,11 @@ corner.
        sequencer must
        hold phi closed for 0.5 ms after every gain-code change as well as after
        reset, and the PGA's startup bench must include that step.
-     - Not built yet (switch network and sequencer). Listed under the startup
-       row. The stretch row ota_gain_step holds the OTA with the hold
-       modelled.
+     - The startup bench's second run steps the PGA from code 4 to code 0
+       with the hold; with the plates parked at vcm it never leaves the
+       20 mV limits after extraction at any corner. The stretch row
+       ota_gain_step holds the OTA with ideal switches and plates parked on
+       vss.
    * - 4
      - The tile of the plan leaves out the PGA, so cms, phi, the gain code and
        clock coupling into the virtual grounds would never be tested together.
@@ -189,9 +199,9 @@ corner.
        were enlarged, and the OTA is compensated for the -6 dB load. With the
        two-pair sense of F3 the worst case is 16.6 % at ff 1.32 V and 85 C
        (ota_cm_overshoot, after extraction).
-     - Fixed for the OTA by the binding row ota_cm_overshoot at all five
-       codes. The PGA's own cmstep bench must step all five codes and is
-       listed under the cm_overshoot row.
+     - The binding row ota_cm_overshoot holds the OTA at all five codes, and
+       the PGA's cmstep bench steps vcm at all five codes on the extracted
+       PGA (worst 3.5 % at slow, at -6 dB, in the run of doc/pga.rst).
    * - 6
      - The hot, fast crossing runs the operating point with the switch closed,
        where the off select switches' leakage returns through a few megaohms
@@ -229,12 +239,15 @@ findings below came out of it.
        whose phase there lies outside -90 to 90 deg, a loop without a falling
        unity crossing and a crossing whose margin lies outside -180 to 180 deg
        all print -180. Otherwise the lowest margin over the falling crossings
-       is printed. The PGA's loop bench must follow the same rule.
+       is printed. The PGA's loop bench, benches/pga/loop.py, follows the same
+       rule.
      - tests/test_benches.py: the two-pole stand-in with its sense reversed,
        stand-ins with margins of about 59 and 61 deg against the numpy model,
        no crossing, and the bench's control block on chosen loop gains (two
        crossings in both orders, 358 and 362 deg of lag, -89 and -91 deg at
-       0.1 Hz).
+       0.1 Hz). tests/test_loop.py: the same cases for the PGA's loop
+       bench, with phases of 89.9 and 90.1 deg and margins of 179.95 and
+       180.05 deg.
    * - F2
      - Halving one output sink (30 against 60 nA) and placing the input pair
        AABB instead of ABBA both passed every check.
@@ -322,9 +335,14 @@ leakage of an off minimum NMOS at ff and 85 C.
        off.
      - serious
      - The loop and noise benches place a noiseless R_eff resistor from each
-       output to its virtual ground and print the virtual grounds' common
-       mode.
-     - The PGA's loop and noise benches.
+       feedback end to the virtual ground that it feeds, print the virtual
+       grounds' common mode, and print a failing figure past 20 mV from vcm.
+     - The loop and noise benches in signoff's run. The rule caught a second
+       operating point of the open state at ff and -40 C (virtual grounds 12
+       and 55 mV from vcm), after which the loop bench starts the open state
+       from the closed state's solution. tests/test_loop.py and
+       tests/test_noise.py: virtual grounds at 19.5 and 20.5 mV of either
+       sign.
    * - V5
      - A switched-capacitor common-mode sense clocked from phi gets no edges
        during the holds.

@@ -163,9 +163,8 @@ it gives 11.8228 dB, 195.27 Hz and 7829.7 Hz; ``signoff sim
 signoff/pga.toml tran --schematic --corner tt`` of this release reads
 11.8206 dB, 196.0 Hz and 7827.4 Hz.
 
-After extraction, from ``signoff sim signoff/pga.toml tran gains`` of this
-release with the trapezoidal rule (scratch runs before the change to Gear;
-the figures of CI's run are in ``build/signoff/pga/report.json``):
+After extraction, from CI's ``signoff run signoff/pga.toml`` of commit
+282b760 (Gear and KLU):
 
 .. list-table::
    :header-rows: 1
@@ -182,45 +181,208 @@ the figures of CI's run are in ``build/signoff/pga/report.json``):
      - 11.78
    * - f_low (Hz)
      - at most 400
-     - 196.5
-     - 168.2
+     - 196.4
+     - 168.0
      - 250.1
    * - f_high (Hz)
      - at least 5000
-     - 7355
-     - 5935
-     - 9249
+     - 7351
+     - 5933
+     - 9242
    * - gain_6db (dB)
      - 5.5 to 6.5
      - 5.79
      - 5.76
-     - 
+     - 5.78
    * - gain_0db (dB)
      - -0.5 to 0.5
      - -0.20
      - -0.24
-     - 
+     - -0.22
    * - gain_m6db (dB)
      - -6.5 to -5.5
      - -6.23
      - -6.26
-     - -6.25 (Gear)
+     - -6.25
    * - gain_m12db (dB)
      - -12.5 to -11.5
      - -12.21
      - -12.24
-     - 
+     - -12.22
 
-At the fast corner the trapezoidal run stopped at -6 dB, and a scratch run of
-that code alone with Gear read -6.2499 dB; the other fast codes are read by
-CI's run.
+At tt the other four codes put the lower corner at 197 to 198 Hz and the
+upper corner at 8.1 to 8.9 kHz, above the 12 dB code's 7.35 kHz, where the
+loop gain at the upper corner is least.
+
+Noise
+~~~~~
+
+ngspice has no periodic noise analysis, so the noise bench runs .noise with
+the strings open and adds their noise afterwards. ``python3
+benches/pga/noise.py --simulate``, the bench's command, writes two decks into
+the run folder with the corner's header and netlist and runs both, because
+ngspice runs no .noise with KLU and the clocked transient takes hours after
+extraction without it. Both take the circuit from ``benches/pga/noise.inc``:
+the PGA at 12 dB with its loads, a differential input of 1 V AC from vin and,
+while the strings are open, a noiseless resistor of 196 MOhm (the strings'
+value at tt) from each feedback end to the virtual ground that it feeds, so
+that leakage alone does not set the virtual grounds' level (design review
+V4). Newton's iterations start at vcm, because the open circuit also has an
+operating point with the outputs far above vcm (see the loop bench).
+
+``benches/pga/noise.sp`` prints the virtual grounds' common mode, runs
+``noise v(outp, outn) vin`` on 261 linear points from 300 Hz to 6.8 kHz, and
+two .ac runs on the same points: the differential gain |H| from vin, and the
+transimpedance |Z| from a current into vgp to the differential output.
+``benches/pga/noise_step.sp`` clocks phi after 10 us, steps a current of
+0.25 nA into vgp and out of vgn at 200 us, and writes the differential output
+once a clock period, just before each closure. The script fits an
+exponential through the samples 0.2, 0.7 and 1.2 ms after the step, takes
+R_eff as its settled shift over 2 x 0.25 nA, and prints
+
+  vin_uvrms = sqrt( integral of inoise^2 + 2 x 4kT/R_eff x (|Z| / |H|)^2 )
+
+over the band, with T from the corner, and reff_mohm. When the virtual
+grounds lie more than 20 mV from vcm it prints 1000000 instead. A failed
+ngspice run, an error line in its output or a file it cannot read exits
+non-zero. tests/test_noise.py holds the script to the closed form of a flat
+spectrum and of the switched part with |Z| / |H| = 1 / (2 pi f C_I), a step
+response of known R_eff with and without an offset, virtual grounds just
+inside and just past 20 mV, a step time at exactly and just above half the
+current, files that end too early, responses that grow or ring, missing and
+garbled files, and stand-ins of ngspice that fail or print an error.
+
+Loop gain
+~~~~~~~~~
+
+``benches/pga/loop.sp`` breaks the loop between each output and its
+feedback end with the probe of ``benches/pga/loop_probe.inc`` and runs, at
+every code by alterparam, one operating point and the two differential
+injections from 0.1 Hz to 100 MHz with the strings closed (phi high) and
+open (phi low, with the noiseless 196 MOhm x 4 pF / C_F resistors of the
+noise bench). The open state starts Newton's iterations from the closed
+state's solution: from nodesets at vcm alone, it found a second operating
+point at ff and -40 C at 6 and 0 dB, with the outputs 130 mV above vcm, the
+virtual grounds 12 and 55 mV from it and a loop gain of 0.13 at 0.1 Hz,
+which the 20 mV rule below caught. The deck writes the return ratio and the
+virtual grounds' offset to one file a run, and ``benches/pga/loop.py`` prints
+pm_deg, the lesser of the two states at -12 dB, and pm_min_deg, the least of
+all ten. A run reads -180 deg when its virtual grounds lie more than 20 mV
+from vcm, its phase at 0.1 Hz lies more than 90 deg from 0 (positive
+feedback), its loop gain there is below 1, it has no falling unity crossing,
+or a crossing's margin lies outside -180 to 180 deg (design review F1).
+tests/test_loop.py holds it to the exact margin of a two-pole loop, a
+three-pole loop past instability, the same loop reversed in sense, virtual
+grounds and phases just either side of their limits, two crossings in
+either order, and the worst run moved between codes and states.
+
+A hand calculation at -12 dB and tt from the solver's figures (gm1 =
+2.16 uS, gm2 = 2.42 uS, C_c = 1.69 pF and R_z = 1.36 MOhm in
+``blocks/pga/sizing.json``) takes the feedback factor as 0.94 (C_F of 16 pF
+against R_I of 1.1 MOhm and the input pair's gates), about 1.8 pF on each
+output and 0.15 pF on the first stage's output. It gives a unity-gain
+frequency of 0.94 gm1 / (2 pi C_c) = 192 kHz, the second pole at 214 kHz,
+the nulling zero at 99 kHz and its pole at 780 kHz, and a margin of
+90 - 41.9 + 62.6 - 13.8 = 97 deg. The schematic's loop bench at tt reads
+142 kHz and 83.4 deg (``signoff sim signoff/pga.toml loop --schematic
+--corner tt``), and after extraction 72.4 deg. The hand figure lies above
+both by the load and pole estimates that it leaves out. A return ratio of the
+wrong sign would read 180 deg at 0.1 Hz, and a phase of the wrong sign would
+put the margin past 180 deg, and both print -180 deg.
+
+Common mode and start-up
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``benches/pga/cmstep.sp`` steps vcm by 20 mV at 300 us, with phi clocked
+after a 10 us hold and the input source at 0.6 V, at every code, and writes
+the outputs' common mode and vcm. ``benches/pga/cmstep.py`` takes the level
+before the step over 100 us and after it over the last clock period, and
+prints overshoot_pct, the greatest over the codes. A common mode that drifts
+by more than 1 % of the step between the first and last two clock periods
+before it, or that settles more than 10 % off the step, reads 1000.
+
+``benches/pga/startup.sp`` ramps the supply, vcm, ibias and the loads from
+0 V in 10 us, so the PGA starts from the all-zero state, with the input
+source at 0.6 V throughout so that nothing but the PGA lifts the virtual
+grounds. phi is held closed for 0.5 ms and then clocked, and the run lasts
+15 ms at 12 dB. A second run starts powered at -12 dB from its operating
+point with phi held, steps the code to 12 dB at 0.6 ms with the hold, and
+lasts another 7 ms. ``benches/pga/startup.py`` prints settle_ms for each run:
+the time after which both outputs stay within 20 mV of vcm, the
+differential output within 20 mV of zero and the virtual grounds' common
+mode within 20 mV of vcm. A run still outside at its end, or a code step
+that was not settled before the step, reads 15. tests/test_cmstep.py and
+tests/test_startup.py hold both scripts to each limit just either side, the
+worst code or term in either order, a run not settled before its step,
+damped rings of known overshoot, and missing and garbled files.
+
+After extraction (``signoff sim signoff/pga.toml loop noise cmstep startup
+-j 6``, the loop bench at fast again after the change to its nodesets):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - slow
+     - fast
+   * - noise (uVrms)
+     - at most 30
+     - 25.01
+     - 29.08
+     - 20.71
+   * - of which the switched strings (uVrms)
+     -
+     - 7.43
+     - 7.13
+     - 7.70
+   * - R_eff of the noise bench (MOhm)
+     -
+     - 193.2
+     - 210.0
+     - 170.5
+   * - phase_margin (deg), -12 dB
+     - at least 50
+     - 72.36
+     - 71.51
+     - 72.96
+   * - phase_margin_codes (deg)
+     - at least 50
+     - 71.53
+     - 71.18
+     - 72.03
+   * - cm_overshoot (%)
+     - at most 20
+     - 3.06
+     - 3.46
+     - 2.53
+   * - startup (ms), power-up
+     - at most 5
+     - 0.255
+     - 0.310
+     - 0.200
+   * - startup (ms), code 4 to 0
+     - at most 5
+     - 0
+     - 0
+     - 0
+
+The lowest margin falls at -6 dB with the strings closed at every corner.
+The code step never takes the PGA past the 20 mV limits, because the
+unselected plates that it joins are parked at vcm. The swres bench reads 207.5, 220.6 and 181.5 MOhm after extraction at
+the three corners (CI's run of commit 282b760), so the string in the PGA
+reads 5 to 7 % lower than alone. On the schematic at tt the two agree within
+0.7 % (197.2 against 195.9 MOhm), so the difference comes with extraction;
+which of the PGA's extracted wiring causes it was not traced. That share of the noise is 7.4 uVrms of 25.0, so 7 % on R_eff moves
+the total by about 0.3 %.
 
 Checks and faults
 -----------------
 
 ``bladesizer check pga`` reads ``build/gds/pga.gds`` and holds the OTA's input
 pair inside its closed ptap ring on vss, as it stands in the whole cell.
-Three planted faults run in signoff's faults check:
+Four planted faults run in signoff's faults check:
 
 .. list-table::
    :header-rows: 1
@@ -242,6 +404,13 @@ Three planted faults run in signoff's faults check:
        drc, lvs and pex in a scratch run, and tran_ac.py on its schematic
        reads 17.59 dB at 12 dB
      - spec:gain_12db after extraction
+   * - no_powerup_hold
+     - ``tests/faults/no_powerup_hold.patch`` takes the 0.5 ms hold of phi
+       after power-up out of the startup bench, so that the strings start
+       clocked and the virtual grounds rise through R_eff (C_I + C_F); on
+       the schematic the power-up run then reads 12.2, 13.5 and 9.5 ms at
+       tt, slow and fast against 0.25, 0.30 and 0.20 ms with the hold
+     - spec:startup after extraction
 
 Limits of this layout
 ---------------------

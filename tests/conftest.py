@@ -1,8 +1,13 @@
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+
+# the benches' scripts run by path and import their shared reader from their
+# own folder, which python puts first on the path only for a script
+sys.path.insert(0, str(ROOT / "benches" / "pga"))
 
 
 @pytest.fixture

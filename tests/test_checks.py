@@ -358,3 +358,18 @@ def test_halved_cf_patch_halves_only_the_feedback_units(tmp_path):
     layout.read(str(copy / "build" / "gds" / "pga_caparray.gds"))
     sides = sorted({cell.name for cell in layout.each_cell() if "cmim" in cell.name.lower()})
     assert len(sides) == 2, sides
+
+
+def test_no_powerup_hold_patch_takes_out_only_the_hold_after_power_up(tmp_path):
+    # signoff's faults check runs this patch through the startup bench; here it
+    # must still apply, and leave the code step's holds as they were
+    copy = tmp_path / "project"
+    shutil.copytree(ROOT / "benches", copy / "benches")
+    with (FAULTS / "no_powerup_hold.patch").open() as handle:
+        subprocess.run(["patch", "-p1", "--quiet"], cwd=copy, stdin=handle, check=True)
+    before = (ROOT / "benches" / "pga" / "startup.sp").read_text().splitlines()
+    after = (copy / "benches" / "pga" / "startup.sp").read_text().splitlines()
+    changed = [line for line in after if line not in before and not line.startswith("*")]
+    assert changed == ["vreset held 0 pwl(0 {vdd * powered} {hold} {vdd * powered} {hold + 1n} 0)"]
+    assert [line for line in after if line.startswith("vchange")] == [line for line in before if line.startswith("vchange")]
+    assert ".param hold=0.5m powered=0 code=0 step=1" in after

@@ -1,0 +1,21 @@
+pga switched strings' effective value from a clocked current step at 12 dB
+
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.param clocked=1
+.include $ROOT/benches/pga/noise.inc
+.csparam step={step} inject={inject}
+.options klu method=gear maxord=2
+
+.control
+set wr_singlescale
+
+* one sample a clock period, just before each closure
+save v(outp) v(outn)
+tran 20u 1.6m 79.6u 1u
+linearize v(outp) v(outn)
+let vout = v(outp) - v(outn)
+let injected = inject * (time gt step)
+wrdata noise_step.txt vout injected
+.endc
+.end
