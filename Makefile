@@ -7,9 +7,9 @@ NETLISTS = $(BLOCKS)
 CHECKED = pga_ota pga_caparray pga
 SIGNOFF = signoff/pga.toml
 
-.PHONY: all venv gmid size netlist gds check characterise bench-sizing signoff test clean
+.PHONY: all venv gmid size netlist gds views check characterise bench-sizing signoff test clean
 
-all: gmid size netlist gds check characterise
+all: gmid size netlist gds views check characterise
 	signoff run $(SIGNOFF)
 
 venv: $(VENV)/.installed
@@ -24,6 +24,11 @@ netlist: venv
 
 gds: venv
 	set -e; for block in $(BLOCKS); do $(PY) -m bladesizer draw $$block; done
+
+# the hand-over views as built from this tree; signoff's rebuilt check holds
+# the committed ones under blocks/pga to them
+views: venv
+	$(PY) -m bladesizer views pga --out build/views
 
 check: venv
 	set -e; for block in $(CHECKED); do $(PY) -m bladesizer check $$block; done

@@ -43,6 +43,19 @@ def main(argv=None) -> int:
     characterise.add_argument("--sizing", type=Path, help=argparse.SUPPRESS)
     characterise.add_argument("--crossings", type=Path, metavar="FILE",
                               help="crossings in place of the project's, for pga_swres (e.g. signoff/crossings_passives.toml)")
+    views = commands.add_parser("views", help="write a block's symbol, LEF abstract and Verilog-A model")
+    views.add_argument("block", metavar="BLOCK")
+    views.add_argument("--out", type=Path, metavar="FOLDER", help="default blocks/BLOCK")
+    datasheet = commands.add_parser("datasheet", help="write a block's datasheet from a signoff run's report")
+    datasheet.add_argument("block", metavar="BLOCK")
+    datasheet.add_argument("--report", type=Path, default=Path("build/signoff/pga"), metavar="FOLDER",
+                           help="the signoff run's folder, with report.json (default build/signoff/pga)")
+    datasheet.add_argument("--run", required=True, metavar="TEXT",
+                           help="the run that made the report, as the datasheet names it (e.g. \"CI's run of commit 1a2b3c4\")")
+    extract = commands.add_parser("extract", help="estimate a drawn cell's wiring capacitance, net by net")
+    extract.add_argument("block", metavar="BLOCK")
+    extract.add_argument("--compare", type=Path, metavar="REPORT",
+                         help="a signoff report.json whose BLOCK.wiring_fF the total is compared with")
     gmid = commands.add_parser("gmid", help="build the device tables of the kit's lv transistors under build/gmid")
     gmid.add_argument("--limits", type=Path, default=Path("signoff/pga.limits.toml"), metavar="FILE",
                       help="specification table whose [[corner]] tables are built (default signoff/pga.limits.toml)")
@@ -77,6 +90,14 @@ def main(argv=None) -> int:
             _module("gmid").command(arguments)
         elif arguments.command == "draw":
             _module("layout").draw(arguments.block, root)
+        elif arguments.command == "views":
+            for path in _module("views").write(arguments.block, root, arguments.out):
+                print(f"wrote {path}")
+        elif arguments.command == "datasheet":
+            for path in _module("views.datasheet").write(arguments.block, root, arguments.report, arguments.run):
+                print(f"wrote {path}")
+        elif arguments.command == "extract":
+            print(_module("extract").extract(arguments.block, root, arguments.compare).text())
         elif arguments.command == "characterise":
             report = _module("characterise").characterise(arguments.block, root, sizing=arguments.sizing,
                                                           crossings_path=arguments.crossings)

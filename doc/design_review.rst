@@ -65,8 +65,9 @@ First review
      - The loop bench holds phase_margin and phase_margin_codes on the
        extracted PGA at every corner in signoff's run, both switch states at
        every code (lowest 71.2 deg, at -6 dB with the strings closed, in the
-       run of doc/pga.rst). tests/test_loop.py: the worst run moved between
-       codes and states.
+       run of doc/pga.rst), and 50.37 deg at the crossing at ff, 85 C and
+       1.32 V, run once outside CI. tests/test_loop.py: the worst run moved
+       between codes and states.
    * - R4
      - Gains read at 1 kHz sit close to the band edges and lose up to 0.44 dB.
      - moderate
@@ -206,11 +207,13 @@ corner.
      - The hot, fast crossing runs the operating point with the switch closed,
        where the off select switches' leakage returns through a few megaohms
        and hides a drop of tens of millivolts at the virtual grounds.
-     - Holds in principle, and needs the select switches, which are not drawn
-       yet. At ff and 85 C the clocked startup bench must also run at 12 dB,
-       holding the virtual grounds to 20 mV, and the select switches must be
-       sized for that leakage.
-     - Not built yet. Listed under study:pga:crossings.
+     - Holds in principle. At ff and 85 C the clocked startup bench also
+       runs at 12 dB, holding the virtual grounds to 20 mV, and the select
+       switches are sized for that leakage (V3).
+     - The clocked startup bench at 12 dB ran after extraction at ff, 85 C
+       and 1.08 V and at tt and 85 C (doc/pga.rst, crossings): settled in
+       0.16 and 0.225 ms, every term within 6.2 and 8.6 mV of its target over
+       the last millisecond, the virtual grounds included.
 
 Review of the first OTA
 -----------------------
@@ -327,8 +330,10 @@ leakage of an off minimum NMOS at ff and 85 C.
      - The stretch rows switch_leak_20mv and switch_leak_600mv print one
        select gate as drawn after extraction at ff and 85 C at 1.08 and
        1.32 V. tests/test_network.py: the leakage bench against resistors.
-       The clocked startup bench at 12 dB at ff, 85 C and 1.08 V comes with
-       the PGA benches.
+       The clocked startup bench at 12 dB and the noise bench ran after
+       extraction at ff, 85 C and 1.08 V (virtual grounds within 6.2 mV,
+       28.68 uVrms) and at tt and 85 C (8.6 mV, 28.64 uVrms), once outside
+       CI (doc/pga.rst, crossings).
    * - V4
      - With the switch open only leakage sets the virtual grounds' level, so
        the loop and noise benches could linearise an amplifier whose pair is

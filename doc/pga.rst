@@ -9,40 +9,7 @@ gain of C_I / C_F. Side n is the mirror image. ``bladesizer netlist pga``
 renders ``blocks/pga/pga.spice`` from the template, and ``bladesizer draw pga``
 draws ``build/gds/pga.gds`` from the cells of the OTA and the network.
 
-Ports
------
-
-.. list-table::
-   :header-rows: 1
-
-   * - port
-     - direction
-     - function
-   * - vdd, vss
-     - supply
-     - 1.2 V supply and ground
-   * - inp, inn
-     - input
-     - differential input, through R_I and C_I
-   * - outp, outn
-     - output
-     - differential output, common mode at vcm
-   * - fbp, fbn
-     - input
-     - the feedback network's output ends, tied to outp and outn at the next
-       level
-   * - vcm
-     - input
-     - common-mode target and parking level of unselected plates
-   * - ibias
-     - input
-     - 10 nA reference current into the pin
-   * - phi
-     - input
-     - clock of the switched strings, closed while high
-   * - gain0, gain1, gain2
-     - input
-     - gain code, gain2 the most significant bit, 0 for 12 dB to 4 for -12 dB
+.. include:: pga_datasheet.rst
 
 Layout
 ------
@@ -376,6 +343,232 @@ reads 5 to 7 % lower than alone. On the schematic at tt the two agree within
 0.7 % (197.2 against 195.9 MOhm), so the difference comes with extraction;
 which of the PGA's extracted wiring causes it was not traced. That share of the noise is 7.4 uVrms of 25.0, so 7 % on R_eff moves
 the total by about 0.3 %.
+
+Crossings
+~~~~~~~~~
+
+``signoff/pga_crossings.toml`` adds six corners to the specification's
+three: the four crossings of ``signoff/crossings_passives.toml``, ff at 85 C
+and 1.32 V, and tt at 85 C. The benches of commit 7fc2abe ran there once, outside CI, after
+extraction::
+
+  signoff sim signoff/pga_crossings.toml tran -j 4 \
+      --corner slow_cold,fast_hot_1v08,slow_passives_best,fast_passives_worst
+  signoff sim signoff/pga_crossings.toml startup noise -j 3 \
+      --corner slow_cold,fast_hot_1v08,tt_hot
+  signoff sim signoff/pga_crossings.toml loop cmstep -j 3 \
+      --corner slow_cold,fast_hot_1v08,fast_hot_1v32
+  signoff sim signoff/pga_crossings.toml op --samples 0 -j 2 \
+      --corner slow_cold,fast_hot_1v08,slow_passives_best,fast_passives_worst,tt_hot
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - gain_12db (dB)
+     - f_low (Hz)
+     - f_high (Hz)
+     - startup (ms)
+     - noise (uVrms)
+   * - slow_cold: ss, 1.08 V, -40 C, wcs
+     - 11.82
+     - 122.9
+     - 6135
+     - 0.43
+     - 21.33
+   * - fast_hot_1v08: ff, 1.08 V, 85 C, bcs
+     - 11.70
+     - 315.7
+     - 8860
+     - 0.16
+     - 28.68
+   * - slow_passives_best: ss, 1.08 V, 85 C, bcs
+     - 11.70
+     - 310.3
+     - 8756
+     -
+     -
+   * - fast_passives_worst: ff, 1.32 V, -40 C, wcs
+     - 11.82
+     - 130.0
+     - 6286
+     -
+     -
+   * - tt_hot: tt, 1.2 V, 85 C
+     -
+     -
+     -
+     - 0.225
+     - 28.64
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - phase_margin_codes (deg)
+     - cm_overshoot (%)
+     - supply_current at 1.2 V (nA)
+   * - slow_cold
+     - 83.19
+     - 0.94
+     - 368.8
+   * - fast_hot_1v08
+     - 51.12
+     - 13.48
+     - 411.9
+   * - fast_hot_1v32: ff, 1.32 V, 85 C, bcs
+     - 50.37
+     - 13.51
+     -
+   * - slow_passives_best
+     -
+     -
+     - 384.1
+   * - fast_passives_worst
+     -
+     -
+     - 382.8
+   * - tt_hot
+     -
+     -
+     - 391.3
+
+Every figure meets its row. The phase margin comes closest: at ff and 85 C
+the unity-gain frequency at -12 dB falls to 83 kHz and the margin to
+50.37 deg at 1.32 V against the row's 50 deg, with -12 dB and -6 dB the
+lowest codes, both with the strings closed; the corners' lowest is 71.2 deg.
+The lower corner is highest, 315.7 Hz against
+400 Hz, with bcs passives at 85 C, where rhigh is lowest, and the noise is
+highest there too, 28.68 against 30 uVrms, where the strings' R_eff falls to
+132.8 MOhm and their share rises to 10.8 uVrms. In the clocked start-up at
+12 dB at ff, 85 C and 1.08 V, where the open select gates leak most, every
+term of the start-up limit, the virtual grounds' common mode included, stays
+within 6.2 mV of its target over the last millisecond of both runs, and
+within 8.6 mV at tt and 85 C (design review S6 and V3). Both code steps stay
+inside the 20 mV limits throughout.
+
+Stretch rows
+~~~~~~~~~~~~
+
+``benches/pga/thd.sp`` drives a 1 kHz sine of 25.8 mV a side at 12 dB, so
+that the differential output swings 400 mVpp, with phi clocked as in the
+tran bench, and writes four whole periods after 4 ms of settling on a 1 us
+step. ``benches/pga/thd.py`` takes harmonics 1 to 5 by single-bin DFTs over
+the whole periods and prints thd_db, the root sum of squares of harmonics 2
+to 5 over the fundamental, and swing_mvpp. It refuses a window whose step
+does not divide the period, fewer than four periods and a missing
+fundamental. tests/test_thd.py holds it to a pure tone, a second harmonic of
+-40 dBc, harmonics 2 and 3 summed by hand, a fifth harmonic that counts and a
+sixth that does not, the clock's ripple, and windows that are not coherent.
+
+``benches/pga/psrr.sp`` runs the noise bench's circuit, strings open with
+the noiseless stand-in, and prints psrr_db, the differential gain from the
+input over the differential output from a 1 V AC supply at 1 kHz. Virtual
+grounds more than 20 mV from vcm print 0 dB. Without mismatch the two sides
+cancel, so the row is held over 40 mismatch samples at tt.
+
+After extraction (``signoff sim signoff/pga.toml thd psrr -j 3``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - slow
+     - fast
+   * - thd (dB)
+     - at most -40
+     - -92.3
+     - -78.7
+     - -96.5
+   * - output swing of the thd bench (mVpp)
+     -
+     - 400.9
+     - 401.1
+     - 397.7
+   * - psrr (dB), 40 samples at tt
+     - at least 40
+     - 68.1 to 83.3
+     -
+     -
+
+The second harmonic leads at every corner (-81.2 dBc at slow). The area row
+stays missed at 187,469 um2, for the reasons under Layout.
+
+Hand-over views
+---------------
+
+``bladesizer views pga`` writes three views into ``blocks/pga``, where they
+are committed, and ``make views`` writes the same into ``build/views``, where
+signoff's rebuilt check holds the committed ones equal to them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - view
+     - contents
+     - checked by
+   * - ``pga.sym``
+     - xschem symbol, pins in the netlist's port order, inputs left, outputs
+       right, supplies top and bottom
+     - tests/test_views_symbol.py netlists a schematic that places it with
+       ``xschem -n -s -q -x`` under an empty HOME and compares the instance's
+       nets with the ports of ``blocks/pga/pga.spice``
+   * - ``pga.lef``
+     - CLASS BLOCK abstract of ``build/gds/pga.gds``: each port's landing
+       under its label as the pin, with the metal joined to it inside a
+       channel to the nearest edge, and every other metal from Metal1 to
+       TopMetal1 under OBS
+     - signoff's lef check (size, pins on their own nets, all metal covered);
+       tests/test_views_lef.py on a small drawn cell
+   * - ``pga.va``
+     - Verilog-A model: gain C_I / C_F by the code pins, a first-order lower
+       corner from the strings' R_eff at tt and a first-order upper corner a
+       code, the outputs at vcm, white input noise and the supply current,
+       compiled with OpenVAF into ``build/views/pga.osdi``
+     - tests/test_views_model.py: an .ac at every code against the
+       parameters, and ``benches/pga/model.sp``, the tran bench's twelve
+       tones on the model, against the extracted PGA's figures at tt
+
+The model takes the capacitor ratios, R_I and R_eff from the design files,
+and the upper corners, the supply current and the noise from the extracted
+runs, because the OTA's loop gain holds the upper corners below
+1 / (2 pi R_I C_I). At tt and 12 dB ``benches/pga/model.sp`` reads
+11.7906 dB, 194.56 Hz and 7665.3 Hz through ``benches/pga/tones.py``, against
+11.785 dB, 196.43 Hz and 7350.5 Hz of the extracted PGA in CI's run of
+commit 282b760; the test holds them within 0.2 dB and 10 %. The upper corner
+reads 4.3 % high because tones.py measures 3 dB below the peak and the model
+takes the measured corner as its filter's own.
+
+``bladesizer datasheet pga`` writes the datasheet above, with its two plots,
+from a signoff run's folder.
+
+Own extraction estimate
+-----------------------
+
+``bladesizer extract pga`` estimates the wiring capacitance of
+``build/gds/pga.gds`` before signoff runs. It would run klayout-pex where its
+``kpex`` command or module is installed; this project's Python 3.11 has
+neither (klayout-pex needs 3.12), and the report says so. Otherwise it traces
+the nets from Metal1 to TopMetal2 through the vias with KLayout's
+LayoutToNetlist, names them by the top cell's labels, and gives each the
+area and perimeter capacitance to substrate of the kit's Magic extraction
+rules (nominal variant). It leaves out coupling between nets, the shielding
+of one metal by another and the devices. With ``--compare`` it reads a
+signoff report's pga.wiring_fF beside its total.
+
+For the layout of this release it gives 5,989.8 fF over 333 nets, against
+9,828.1 fF of signoff's pex in CI's run of commit 5a4ea9d, a ratio of 0.61.
+By the same rules the capacitor array's Metal5 over its Metal4 shield, about
+72,800 um2, is about 4,900 fF of overlap at 67.2 aF/um2, which the estimate
+counts as Metal5 to substrate at 7.1 aF/um2; that calculation from the rules,
+not a separate run of Magic, accounts for most of the difference. The largest net of the
+estimate (1,641 fF) is that shield with the dummy plates, which meets vss
+only through the substrate ties and so stays a net of its own.
+tests/test_extract.py holds it to two parallel Metal2 wires by hand, a via
+joining two layers, labels below the top cell, and a missing rules file or
+GDS.
 
 Checks and faults
 -----------------

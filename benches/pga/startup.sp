@@ -36,7 +36,7 @@ bphi phi 0 v = min(v(vdd), max(max(v(held), v(change)), v(clock)))
 .control
 set wr_singlescale
 save v(outp) v(outn) v(x0.vgp) v(x0.vgn) v(vcm) v(gain2)
-tran 5u 15m 0 1u
+tran 5u 15m
 linearize v(outp) v(outn) v(x0.vgp) v(x0.vgn) v(vcm) v(gain2)
 wrdata startup_powerup.txt v(outp) v(outn) v(x0.vgp) v(x0.vgn) v(vcm) v(gain2)
 destroy all
@@ -45,7 +45,7 @@ alterparam powered = 1
 alterparam code = 1
 alterparam step = 0.6m
 reset
-tran 5u 7.6m 0 1u
+tran 5u 7.6m
 linearize v(outp) v(outn) v(x0.vgp) v(x0.vgn) v(vcm) v(gain2)
 wrdata startup_code.txt v(outp) v(outn) v(x0.vgp) v(x0.vgn) v(vcm) v(gain2)
 .endc

@@ -1,0 +1,31 @@
+pga differential supply rejection at 1 kHz and 12 dB, strings open
+
+* the noise bench's circuit: the strings open with the noiseless stand-in of
+* their effective value, and a differential input from vin
+.param clocked=0
+.include $ROOT/benches/pga/noise.inc
+.options klu
+
+.control
+op
+let vg = ((v(x0.vgp) + v(x0.vgn)) / 2 - v(vcm)) * 1000
+set vg = "$&vg"
+echo "psrr: virtual grounds $vg mV from vcm"
+
+* differential gain, then the differential output from the supply
+ac lin 1 1k 1k
+set first = $curplot
+alter @vin[acmag] = 0
+alter @vdd[acmag] = 1
+ac lin 1 1k 1k
+let supply = mag(v(outp) - v(outn))
+let psrr_db = db(mag({$first}.v(outp) - {$first}.v(outn)) / supply)
+
+* virtual grounds off vcm: not the circuit's operating point
+let offset = abs($vg)
+if offset gt 20
+  let psrr_db = 0
+end
+echo "psrr_db = $&psrr_db"
+.endc
+.end

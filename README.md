@@ -8,10 +8,10 @@ On a fresh machine two commands do the whole set-up:
 
 | command | what it does |
 | --- | --- |
-| `make` | creates the Python environment in `.venv`, builds the device tables, sizes the PGA's OTA and feedback network, writes the PGA's netlists, draws its cells, runs `bladesizer check` and `bladesizer characterise` on them and runs `signoff run signoff/pga.toml` |
+| `make` | creates the Python environment in `.venv`, builds the device tables, sizes the PGA's OTA and feedback network, writes the PGA's netlists, draws its cells, builds its hand-over views into `build/views`, runs `bladesizer check` and `bladesizer characterise` on them and runs `signoff run signoff/pga.toml` |
 | `make test` | creates the environment if needed and runs the unit tests with pytest |
 
-The single steps are `make venv`, `make gmid`, `make size`, `make netlist`, `make gds`, `make check`, `make characterise`, `make signoff` and `make clean`, which removes `build/`. The cells that `make netlist` and `make gds` handle are listed in the `BLOCKS` variable of the Makefile, and those with own checks in `CHECKED`. The command line is also available directly:
+The single steps are `make venv`, `make gmid`, `make size`, `make netlist`, `make gds`, `make views`, `make check`, `make characterise`, `make signoff` and `make clean`, which removes `build/`. The cells that `make netlist` and `make gds` handle are listed in the `BLOCKS` variable of the Makefile, and those with own checks in `CHECKED`. The command line is also available directly:
 
 ```
 .venv/bin/python -m bladesizer gmid
@@ -22,7 +22,12 @@ The single steps are `make venv`, `make gmid`, `make size`, `make netlist`, `mak
 .venv/bin/python -m bladesizer check pga_ota
 .venv/bin/python -m bladesizer characterise pga_ota
 .venv/bin/python -m bladesizer characterise pga_swres
+.venv/bin/python -m bladesizer views pga
+.venv/bin/python -m bladesizer datasheet pga --run "CI's run of commit 1a2b3c4"
+.venv/bin/python -m bladesizer extract pga --compare build/signoff/pga/report.json
 ```
+
+`bladesizer views pga` writes the PGA's hand-over views into `blocks/pga` (or `--out FOLDER`): the xschem symbol `pga.sym` in the netlist's port order, the LEF abstract `pga.lef` from `build/gds/pga.gds` with each port's landing as its pin and the other metal under OBS, and the Verilog-A model `pga.va`, which it compiles with OpenVAF into `build/views/pga.osdi`. All three are made in a scratch folder first, so a view that cannot be made (no GDS, a failed compile) stops the command and leaves the committed views as they were. `make views` writes them into `build/views`, and signoff's rebuilt check holds the committed ones to those. `bladesizer datasheet pga` writes `doc/pga_datasheet.rst` with the ports, the specification table with the worst figure at each corner, and two plots, from the folder of a signoff run (`--report`, default `build/signoff/pga`); `--run` names that run in the text. `bladesizer extract pga` estimates the wiring capacitance of `build/gds/pga.gds` net by net from the kit's area and perimeter capacitances to substrate, without coupling, and with `--compare` prints signoff's extracted total beside it.
 
 `bladesizer gmid` tabulates the kit's lv transistors at every corner of `signoff/pga.limits.toml` and every crossing of `signoff/crossings.toml`, the project's list of the points of the specification's supply and temperature ranges that its corners leave out. A table depends on the process and the temperature alone, so corners and crossings that share both share one table, `build/gmid/PROCESS_TEMPC_DEVICE.npz` (`ff_m40C_sg13_lv_pmos.npz`, say). The command runs one ngspice job for each table, in parallel over the cores, and then compares every table with direct ngspice operating points halfway between its VDS nodes. It fails when a drain current, transconductance, output conductance, noise density or gate or drain capacitance there lies more than 10 % from ngspice. `bladesizer size pga` sizes the OTA from the specification table, the crossings, the `[pga_ota.sizing]` tables of `blocks/pga/design.toml` and the device tables, and writes `blocks/pga/sizing.json`. It then sizes the feedback network from the `[pga_network]` tables: R_I for the upper corner, the switched strings for the lower corner with the charge that each string dumps at a closure fitted from the swres bench, and the select gates from their resistance and leakage. It writes `blocks/pga/network.json`. Both files are generated and committed, and the netlists and layouts take their sizes from them. An infeasible specification ends the command with the rows that cannot be met, and nothing is written then. `make bench-sizing` compares the solver's count of model evaluations with a plain grid sweep over the same variables (`make bench-sizing BENCH_ARGS="--bound N"` sets the grid's bound on corner evaluations).
 
@@ -34,7 +39,7 @@ The single steps are `make venv`, `make gmid`, `make size`, `make netlist`, `mak
 
 ## Requirements
 
-Python 3.11 or newer with `venv` is needed, and pip installs numpy, scipy, jinja2, klayout and pytest. The following tools must be on the PATH:
+Python 3.11 or newer with `venv` is needed, and pip installs numpy, scipy, jinja2, klayout, matplotlib and pytest. The following tools must be on the PATH:
 
 | tool | used for |
 | --- | --- |
@@ -42,6 +47,8 @@ Python 3.11 or newer with `venv` is needed, and pip installs numpy, scipy, jinja
 | KLayout | the kit's DRC deck |
 | Magic | layout extraction |
 | Netgen | LVS |
+| xschem | netlisting a schematic that places the symbol, in the unit tests |
+| OpenVAF | compiling the Verilog-A model |
 | signoff | the sign-off run over every check and corner |
 | patch | applying the planted-fault patches in the unit tests |
 
