@@ -12,7 +12,7 @@ from pathlib import Path
 import klayout.db as db
 
 from .kit import KitError, kit
-from .layout.tech import KIT, LABEL, LAYERS
+from .layout.tech import KIT, LABEL, LAYERS, read_cell
 
 RULES = Path("libs.tech/magic/ihp-sg13g2-extract.tech")
 
@@ -145,21 +145,6 @@ def layer_data(path: Path | str | None = None) -> dict:
     return found
 
 
-def _layout(gds: Path, cell: str) -> tuple[db.Layout, db.Cell]:
-    gds = Path(gds)
-    if not gds.is_file():
-        raise KitError(f"layout not found: {gds}")
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise KitError(f"cannot read the layout {gds}: {error}") from None
-    top = layout.cell(cell)
-    if top is None:
-        raise KitError(f"{gds} holds no cell {cell}")
-    return layout, top
-
-
 def estimate(gds: Path, cell: str, data: dict) -> dict[str, float]:
     """Capacitance to substrate of every net of the cell in fF.
 
@@ -179,7 +164,7 @@ def estimate(gds: Path, cell: str, data: dict) -> dict[str, float]:
     missing = [metal for metal in STACK if metal not in data or {"area", "perimeter"} - set(data[metal])]
     if missing:
         raise KitError(f"the layer data lack {', '.join(missing)}")
-    layout, top = _layout(gds, cell)
+    layout, top = read_cell(gds, cell)
 
     # top labels moved aside, because flattening brings up the labels of every cell below
     labels = {}

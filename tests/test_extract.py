@@ -113,7 +113,7 @@ def test_missing_metal_value_raises(tmp_path):
 def test_missing_gds_raises(tmp_path, data):
     with pytest.raises(KitError, match="bladesizer draw pga"):
         pex.extract("pga", tmp_path)
-    with pytest.raises(KitError, match="layout not found"):
+    with pytest.raises(KitError, match="not found"):
         pex.estimate(tmp_path / "pga.gds", "pga", data)
 
 

@@ -115,3 +115,21 @@ def test_failed_write_keeps_old_symbol(tmp_path):
         write(root, out=out)
     assert (out / "pga.sym").read_text() == "earlier symbol\n"
     assert [entry.name for entry in out.iterdir()] == ["pga.sym"]
+
+
+def test_views_without_a_gds_fail_and_leave_every_view_as_it_was(tmp_path):
+    # bladesizer views makes all three in a scratch folder first
+    from bladesizer import views
+
+    root = tmp_path / "root"
+    shutil.copytree(ROOT / "blocks" / "pga", root / "blocks" / "pga")
+    (root / "signoff").mkdir()
+    out = tmp_path / "views"
+    out.mkdir()
+    for name in views.VIEWS:
+        (out / name).write_text(f"earlier {name}\n")
+    with pytest.raises(KitError, match="gds"):
+        views.write("pga", root, out)
+    assert sorted(path.name for path in out.iterdir()) == sorted(views.VIEWS)
+    for name in views.VIEWS:
+        assert (out / name).read_text() == f"earlier {name}\n"

@@ -1,9 +1,7 @@
-from pathlib import Path
-
 import klayout.db as db
 
 from ..kit import KitError
-from ..layout.tech import LAYERS, PIN
+from ..layout.tech import LAYERS, PIN, read_cell
 from . import Result
 from .centroid import distances, settings
 
@@ -19,20 +17,6 @@ STACK = (LAYERS["metal1"], LAYERS["via1"], LAYERS["metal2"], LAYERS["via2"], LAY
          LAYERS["metal4"], LAYERS["via4"], LAYERS["metal5"], LAYERS["topvia1"], LAYERS["topmetal1"], TOPVIA2, TOPMETAL2)
 METALS = STACK[::2]
 TOPMETAL1 = LAYERS["topmetal1"]
-
-
-def _read(gds, cell: str) -> tuple[db.Layout, db.Cell]:
-    path = Path(gds)
-    if not path.is_file():
-        raise KitError(f"{path} not found; `bladesizer draw {cell}` writes it")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise KitError(f"{path} cannot be read as GDS: {error}") from None
-    if not layout.has_cell(cell):
-        raise KitError(f"{path} holds no cell {cell}")
-    return layout, layout.cell(cell)
 
 
 def _region(cell: db.Cell, number: int, datatype: int) -> db.Region:
@@ -99,7 +83,7 @@ def label_names(layout: db.Layout, top: db.Cell, extractor: db.LayoutToNetlist, 
 
 def units(gds, cell: str) -> list[tuple[str, db.Polygon]]:
     """(net of the top plate, dielectric) of every MIM capacitor in the cell, named by the top cell's labels."""
-    layout, top = _read(gds, cell)
+    layout, top = read_cell(gds, cell)
     extractor = db.LayoutToNetlist(cell, layout.dbu)
     regions = {}
     for number, datatype in STACK:

@@ -1,9 +1,9 @@
 import klayout.db as db
 
 from ..kit import KitError
-from ..layout.tech import LAYERS
+from ..layout.tech import LAYERS, read_cell
 from . import Result
-from .capacitors import STACK, _read, _region, _where, label_names
+from .capacitors import STACK, _region, _where, label_names
 
 # marks of the kit's resistors, whose poly is neither gate nor wire
 POLYRES = (128, 0)
@@ -46,7 +46,7 @@ class Extraction:
     """Channels, device activ and tap polygons of a cell, with their nets named by the cell's own labels."""
 
     def __init__(self, gds, cell: str):
-        layout, top = _read(gds, cell)
+        layout, top = read_cell(gds, cell)
 
         def get(name):
             return _region(top, *LAYERS[name])

@@ -4,6 +4,7 @@ import sys
 import tempfile
 from contextlib import contextmanager
 from functools import cache
+from pathlib import Path
 
 import klayout.db as db
 
@@ -124,6 +125,22 @@ def register() -> None:
         tempfile.tempdir = shared
     if LIBRARY not in db.Library.library_names():
         raise KitError(f"the PCell library {LIBRARY} did not register")
+
+
+def read_cell(gds, cell: str) -> tuple[db.Layout, db.Cell]:
+    """The layout of a GDS file and its cell; a missing or unreadable file or
+    cell raises KitError."""
+    path = Path(gds)
+    if not path.is_file():
+        raise KitError(f"{path} not found; `bladesizer draw {cell}` writes it")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise KitError(f"{path} cannot be read as GDS: {error}") from None
+    if not layout.has_cell(cell):
+        raise KitError(f"{path} holds no cell {cell}")
+    return layout, layout.cell(cell)
 
 
 def new_layout() -> db.Layout:

@@ -30,7 +30,7 @@ def abstract(gds: Path, cell: str, ports: list[str], directions: dict[str, str] 
     DIRECTIONS maps a port to in, out or inout; a port that it leaves out is INOUT.
     """
     gds = Path(gds)
-    layout, top = _read(gds, cell)
+    layout, top = tech.read_cell(gds, cell)
     scale = db.ICplxTrans(layout.dbu / tech.DBU)
     grid = tech.rule("grid")
     outline = _outward(top.bbox().transformed(scale), grid)
@@ -114,19 +114,6 @@ def write(root: Path, cell: str = "pga", out: Path | None = None) -> Path:
 
     folder = Path(out) if out is not None else root / "blocks" / "pga"
     return publish(folder, f"{cell}.lef", text)
-
-
-def _read(gds: Path, cell: str) -> tuple[db.Layout, db.Cell]:
-    if not gds.is_file():
-        raise KitError(f"{gds} not found (run `bladesizer draw {cell}` first)")
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise KitError(f"{gds} cannot be read ({error})") from None
-    if not layout.has_cell(cell):
-        raise KitError(f"{gds} holds no cell {cell}")
-    return layout, layout.cell(cell)
 
 
 def _metal(layout: db.Layout, top: db.Cell, layer: tuple, scale: db.ICplxTrans) -> db.Region:
