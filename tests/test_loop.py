@@ -227,12 +227,12 @@ def replace(number, text):
     (replace(5, "1e0 2 x 0"), ":5: not a number"),
     (replace(5, "1e0 nan 3 0"), ":5: not a finite number"),
     (replace(5, "1e0 2 3 inf"), ":5: not a finite number"),
-    (replace(5, "1e-9 2 3 0"), ":5: frequency 1e-09 Hz does not rise"),
-    (replace(1, "0 2 3 0"), ":1: frequency 0 Hz is not positive"),
-    (replace(5, "1.7e-1 0 0 0"), ":5: T is zero"),
-    (replace(5, "1.7e-1 2 3 1"), ":5: vg_mv of 1 differs"),
+    (replace(5, "1e-9 2 3 0"), ":5: frequency 1e-09 does not rise"),
+    (replace(1, "0 2 3 0"), ": point 1: frequency 0 Hz is not positive"),
+    (replace(5, "1.7e-1 0 0 0"), ": point 5: T is zero"),
+    (replace(5, "1.7e-1 2 3 1"), ": point 5: vg_mv of 1 differs"),
     (lambda lines: lines[:9], ": 9 points, too few"),
-    (lambda lines: [], ": 0 points, too few"),
+    (lambda lines: [], ": 0 lines, too few"),
 ])
 def test_garbled_run_fails(tmp_path, monkeypatch, capsys, edit, message):
     write_all(tmp_path)

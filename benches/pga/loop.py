@@ -4,7 +4,10 @@ import os
 import sys
 from pathlib import Path
 
+import wrdata
+
 CODES = range(5)
+NAMES = ("frequency", "real T", "imaginary T", "vg_mv")
 STATES = ("closed", "open")
 LOW_CODE = 4
 VG_LIMIT_MV = 20.0
@@ -17,38 +20,18 @@ class LoopError(Exception):
 
 
 def read(path: Path) -> tuple[list, list, float]:
-    """Frequencies, return ratio T and vg_mv of loop_c{code}_{state}.txt, which
-    the deck writes with wrdata on one scale column."""
-    try:
-        lines = path.read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise LoopError(f"{path}: cannot be read ({error})") from None
-    frequencies, values, offsets = [], [], []
-    for number, line in enumerate(lines, 1):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != 4:
-            raise LoopError(f"{path}:{number}: {len(words)} columns, expected frequency, real and imaginary T and vg_mv")
-        try:
-            frequency, real, imaginary, offset = (float(word) for word in words)
-        except ValueError:
-            raise LoopError(f"{path}:{number}: not a number: {line.strip()}") from None
-        if not all(math.isfinite(value) for value in (frequency, real, imaginary, offset)):
-            raise LoopError(f"{path}:{number}: not a finite number: {line.strip()}")
-        if frequency <= 0:
-            raise LoopError(f"{path}:{number}: frequency {frequency:g} Hz is not positive")
-        if frequencies and frequency <= frequencies[-1]:
-            raise LoopError(f"{path}:{number}: frequency {frequency:g} Hz does not rise from {frequencies[-1]:g} Hz")
-        if real == 0 and imaginary == 0:
-            raise LoopError(f"{path}:{number}: T is zero, so it has no phase")
-        if offsets and abs(offset - offsets[0]) > 1e-9 * max(1.0, abs(offsets[0])):
-            raise LoopError(f"{path}:{number}: vg_mv of {offset:g} differs from {offsets[0]:g} on the first line")
-        frequencies.append(frequency)
-        values.append(complex(real, imaginary))
-        offsets.append(offset)
+    """Frequencies, return ratio T and vg_mv of loop_c{code}_{state}.txt."""
+    frequencies, reals, imaginaries, offsets = wrdata.read(path, NAMES, LoopError)
     if len(frequencies) < MIN_POINTS:
         raise LoopError(f"{path}: {len(frequencies)} points, too few for a sweep")
+    if frequencies[0] <= 0:
+        raise LoopError(f"{path}: point 1: frequency {frequencies[0]:g} Hz is not positive")
+    values = [complex(real, imaginary) for real, imaginary in zip(reals, imaginaries)]
+    for number, (value, offset) in enumerate(zip(values, offsets), 1):
+        if value == 0:
+            raise LoopError(f"{path}: point {number}: T is zero, so it has no phase")
+        if abs(offset - offsets[0]) > 1e-9 * max(1.0, abs(offsets[0])):
+            raise LoopError(f"{path}: point {number}: vg_mv of {offset:g} differs from {offsets[0]:g} at the first point")
     return frequencies, values, offsets[0]
 
 
