@@ -10,7 +10,7 @@ from bladesizer.sizing import bench, pga
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "gmid"
-SLOW_PASSIVES = {"segment_ohm": 148803.0, "cmim_f_per_um2": 1.6504e-15, "cmim_f_per_um": 4.0e-17}
+SLOW_PASSIVES = {"segment_ohm": 34023.5, "segment_f": 5.8067e-15, "cmim_f_per_um2": 1.6504e-15, "cmim_f_per_um": 4.0e-17}
 
 
 class Stand:

@@ -286,7 +286,7 @@ def test_clean_copy_passes(tmp_path):
         ("halved_sink.patch", "centroid", "symmetry", "xmsinkp outp ibias vss vss"),
         ("aabb_pair.patch", "symmetry", "centroid", "xm1 and xm2: centroids"),
         ("no_pair_dummies.patch", "centroid", "dummies", "pair row 0 (top row 0): no dummy at the left end, xm1 sits there"),
-        ("no_guard_ring.patch", "dummies", "guard", "inp device at (-4.070, 43.320) um lies inside no closed ptap ring"),
+        ("no_guard_ring.patch", "dummies", "guard", "inp device at (-8.640, 37.680) um lies inside no closed ptap ring"),
     ],
 )
 def test_planted_fault_fails_its_check(tmp_path, patch, passed, failed, named):

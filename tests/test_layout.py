@@ -92,8 +92,8 @@ def test_transistor_unknown_to_the_layout(monkeypatch):
 
 
 SIZES = {
-    "narrow": {"pair": 1, "second": 1, "side_um": 15.0, "segments": 2},
-    "wide": {"pair": 8, "second": 8, "side_um": 60.0, "segments": 16},
+    "narrow": {"pair": 1, "second": 1, "side_um": 33.0, "segments": 2},
+    "wide": {"pair": 8, "second": 8, "side_um": 60.0, "segments": 120},
     "odd string": {"pair": 3, "second": 5, "side_um": 41.5, "segments": 9},
 }
 

@@ -36,7 +36,7 @@ def test_ports_and_first_line():
 
 
 def test_no_multiplier_and_kit_models_only():
-    models = {"sg13_lv_nmos", "sg13_lv_pmos", "rhigh", "cap_cmim"}
+    models = {"sg13_lv_nmos", "sg13_lv_pmos", "rhigh", "rppd", "cap_cmim"}
     for line in devices(render("pga_ota", ROOT)):
         assert not any(word.startswith("m=") for word in line)
         assert models & set(line), line

@@ -16,7 +16,7 @@ CASES = ROOT / "tests" / "cases" / "gmid"
 LIMITS = ROOT / "signoff" / "pga.limits.toml"
 
 # figures of the kit at the slow corner, as `passives` measures them
-SLOW_PASSIVES = {"segment_ohm": 148803.0, "cmim_f_per_um2": 1.6504e-15, "cmim_f_per_um": 4.0e-17}
+SLOW_PASSIVES = {"segment_ohm": 34023.5, "segment_f": 5.8067e-15, "cmim_f_per_um2": 1.6504e-15, "cmim_f_per_um": 4.0e-17}
 
 
 def small_design() -> dict:
@@ -204,6 +204,92 @@ def test_stages_gain_by_hand():
     assert abs(middle) == pytest.approx(2e-6 / (2 * math.pi * 1e3 * 1e-12), rel=0.02)
 
 
+def ladder(frequency, rz, cz, cc, sections):
+    """(y11, y12) of rz and cz as sections of r with c/2 at both ends, then cc to a
+    grounded output, by nodal analysis."""
+    import numpy as np
+    s = 2j * math.pi * frequency
+    r, c = rz / sections, cz / sections
+    nodes = sections + 1
+    matrix = np.zeros((nodes, nodes), dtype=complex)
+    for index in range(sections):
+        for a, b in ((index, index + 1), (index + 1, index)):
+            matrix[a, a] += 1 / r + s * c / 2
+            matrix[a, b] -= 1 / r
+    matrix[-1, -1] += s * cc
+    drive = np.zeros(nodes, dtype=complex)
+    drive[0] = 1.0
+    # n1 at 1 V: its node is held, the rest follow
+    inner = np.linalg.solve(matrix[1:, 1:], -matrix[1:, 0])
+    y11 = matrix[0, 0] + matrix[0, 1:] @ inner
+    y12 = -s * cc * inner[-1]
+    return y11, y12
+
+
+@pytest.mark.parametrize("frequency", [1e4, 1e5, 1e6, 1e7])
+def test_miller_line_against_a_ladder(frequency):
+    """The nulling resistor as a uniform line against 400 lumped sections, and a line
+    without capacitance against rz in series with cc."""
+    rz, cz, cc = 1.68e6, 320e-15, 1.64e-12
+    y11, y12, y22 = pga.Stages(1, 1, 1, 1, 1, cc, rz, cz).miller([frequency])
+    by_hand = ladder(frequency, rz, cz, cc, 400)
+    assert abs(y11[0] / by_hand[0] - 1) < 1e-3
+    assert abs(y12[0] / by_hand[1] - 1) < 1e-3
+
+    bare = pga.Stages(1, 1, 1, 1, 1, cc, rz).miller([frequency])
+    series = 2j * math.pi * frequency * cc / (1 + 2j * math.pi * frequency * rz * cc)
+    assert bare[0][0] == pytest.approx(series) and bare[1][0] == pytest.approx(-series) and bare[2][0] == pytest.approx(series)
+    thin = pga.Stages(1, 1, 1, 1, 1, cc, rz, 1e-21).miller([frequency])
+    assert abs(thin[0][0] / series - 1) < 1e-4
+
+
+def test_miller_line_against_ngspice(tmp_path):
+    """y11 and y12 of a string of 55 kit rppd segments and 1.64 pF from ngspice's .ac,
+    against the line of the segment's resistance and capacitance that passives measures."""
+    from bladesizer.spice import run
+    corner = corners(LIMITS)[0]
+    figures, _ = pga.passives([corner], {"kind": "rppd", "width_um": 0.5, "length_um": 60.0}, tmp_path / "passives")
+    segments, cc = 55, 1.64e-12
+    chain = "".join(f"x{side}{index} {side}{index} {side}{index + 1} 0 rppd w=0.5u l=60u\n"
+                    for side in ("a", "b") for index in range(segments))
+    deck = f"""miller branch
+.lib cornerRES.lib res_typ
+va a0 0 dc 0 ac 1
+{chain}ca a{segments} 0 {cc}
+vb b0 0 dc 0
+cb b{segments} out {cc}
+vo out 0 dc 0 ac 1
+.control
+ac lin 1 100k 100k
+let point = real(-i(va))
+echo "y11_re = $&point"
+let point = imag(-i(va))
+echo "y11_im = $&point"
+let point = real(-i(vb))
+echo "y12_re = $&point"
+let point = imag(-i(vb))
+echo "y12_im = $&point"
+ac lin 1 1meg 1meg
+let point = real(-i(va))
+echo "y11_re = $&point"
+let point = imag(-i(va))
+echo "y11_im = $&point"
+let point = real(-i(vb))
+echo "y12_re = $&point"
+let point = imag(-i(vb))
+echo "y12_im = $&point"
+.endc
+.end
+"""
+    printed = run(deck, tmp_path / "ac")
+    stages = pga.Stages(1, 1, 1, 1, 1, cc, segments * figures["tt"]["segment_ohm"], segments * figures["tt"]["segment_f"])
+    y11, y12, _ = stages.miller([1e5, 1e6])
+    for index in range(2):
+        for name, model in (("y11", y11), ("y12", y12)):
+            simulated = complex(printed.every(f"{name}_re")[index], printed.every(f"{name}_im")[index])
+            assert abs(simulated / model[index] - 1) < 0.02, (name, index, simulated, model[index])
+
+
 def test_network_by_hand(small_tables):
     """Far above the upper corner r_i is open: at -12 dB (c_i 4 pF, 12 pF parked, c_f 16 pF)
     the virtual ground sees 3 pF in series, so beta is 16/19 and the output carries 16 x 3/19 pF."""
@@ -320,14 +406,43 @@ def test_size_without_tables(tmp_path):
         pga.size(root, tmp_path / "nowhere")
 
 
-def test_passives_against_the_kit_by_hand(tmp_path):
-    """rhigh at 1360 ohm per square and cmim at 1.5 fF/um2 at the typical corner."""
+# sheet resistance and width offset of the kit's resistors at the typical corner (the
+# kit applies its offset in the subcircuit and again in the model card), the plate
+# capacitances, and the head length that each end adds to the plates
+KIT_RESISTORS = {"rhigh": (1360, -0.08), "rppd": (260, 0.012)}
+AREA_F_PER_UM2, EDGE_F_PER_UM, HEAD_UM = 90e-18, 25e-18, 0.86
+
+
+@pytest.mark.parametrize("kind", KIT_RESISTORS)
+def test_passives_against_the_kit_by_hand(tmp_path, kind):
+    """A segment's resistance from its sheet resistance and effective width, its
+    capacitance to the substrate from the plates that the kit's model puts at each
+    end, and cmim at 1.5 fF/um2, at the typical corner."""
     corner = corners(LIMITS)[0]
     assert corner.name == "tt"
-    figures, runs = pga.passives([corner], {"width_um": 0.5, "length_um": 42.0}, tmp_path)
+    width, length = 0.5, 60.0
+    figures, runs = pga.passives([corner], {"kind": kind, "width_um": width, "length_um": length}, tmp_path)
     assert runs == 1
-    assert figures["tt"]["segment_ohm"] == pytest.approx(1360 * 42 / 0.5, rel=0.25)
+    sheet, offset = KIT_RESISTORS[kind]
+    assert figures["tt"]["segment_ohm"] == pytest.approx(sheet * length / (width + offset), rel=0.03)
+    plate = AREA_F_PER_UM2 * (length + HEAD_UM) * width / 2 + EDGE_F_PER_UM * (length + HEAD_UM + width)
+    assert figures["tt"]["segment_f"] == pytest.approx(2 * plate, rel=0.02)
     assert figures["tt"]["cmim_f_per_um2"] == pytest.approx(1.5e-15, rel=0.05)
+
+
+@pytest.mark.parametrize("nulling", [{"width_um": 0.5, "length_um": 60.0}, {"kind": "nokit", "width_um": 0.5, "length_um": 60.0}])
+def test_passives_refuse_an_unknown_resistor(tmp_path, nulling):
+    with pytest.raises(KitError, match="kind must be one of rhigh, rppd"):
+        pga.passives(corners(LIMITS)[:1], nulling, tmp_path)
+
+
+@pytest.mark.parametrize("name", ["segment_ohm", "segment_f"])
+def test_passives_refuse_a_figure_that_makes_no_sense(tmp_path, monkeypatch, name):
+    from bladesizer import spice
+    printed = {"segment_ohm": 30608.8, "segment_f": 5.8e-15, "small_f": 6.8e-13, "large_f": 3.76e-12}
+    monkeypatch.setattr(spice, "run_many", lambda jobs, workers=None: [dict(printed, **{name: 0.0}) for _ in jobs])
+    with pytest.raises(KitError, match="make no sense"):
+        pga.passives(corners(LIMITS)[:1], {"kind": "rppd", "width_um": 0.5, "length_um": 60.0}, tmp_path)
 
 
 def test_command_knows_only_the_pga(capsys):

@@ -24,6 +24,8 @@ bphi phi 0 v = max(v(hold), v(clock))
 
 .param code=0 step=300u
 .options klu method=gear maxord=2
+.include $ROOT/benches/pga/start.inc
+.include $ROOT/benches/pga/start_ota.inc
 
 .control
 set wr_singlescale

@@ -32,9 +32,11 @@ rdcn fbp x0.vgn {rdc} noisy=0
 * With the strings open the circuit also has an operating point with the
 * outputs far above vcm and hardly any loop gain (at ff and -40 C at 0 and
 * 6 dB), which the clocked strings never let it reach. The open state
-* therefore starts Newton's iterations from the closed state's solution.
-.param startp=0.6 startn=0.6 startgp=0.6 startgn=0.6
-.nodeset v(outp)={startp} v(outn)={startn} v(x0.vgp)={startgp} v(x0.vgn)={startgn}
+* therefore starts Newton's iterations from the closed state's solution, at
+* the outputs, the virtual grounds and the OTA's inner nodes, and each closed
+* state from the code before it.
+.include $ROOT/benches/pga/start.inc
+.include $ROOT/benches/pga/start_ota.inc
 .options klu
 
 .control
@@ -59,6 +61,24 @@ foreach code 0 1 2 3 4
       alterparam startgp = $&level
       let level = v(x0.vgn)
       alterparam startgn = $&level
+      let level = v(x0.xota.n1p)
+      alterparam start1p = $&level
+      let level = v(x0.xota.n1n)
+      alterparam start1n = $&level
+      let level = v(x0.xota.zp)
+      alterparam startzp = $&level
+      let level = v(x0.xota.zn)
+      alterparam startzn = $&level
+      let level = v(x0.xota.cmfb)
+      alterparam startcm = $&level
+      let level = v(x0.xota.cmo)
+      alterparam startco = $&level
+      let level = v(x0.xota.tail)
+      alterparam starttail = $&level
+      let level = v(x0.xota.ctailp)
+      alterparam startctp = $&level
+      let level = v(x0.xota.ctailn)
+      alterparam startctn = $&level
     end
     let vg = ((v(x0.vgp) + v(x0.vgn)) / 2 - v(vcm)) * 1000
     set vg = "$&vg"

@@ -1,13 +1,10 @@
-* the pga at 12 dB with its loads, a differential input from vin, and phi
-* open, or held closed for the first 10 us and then clocked at 50 kHz, closed
-* for 333 ns in every 20 us; the deck sets clocked
+* the pga at 12 dB with its loads, and phi open, or held closed for the
+* first 10 us and then clocked at 50 kHz, closed for 333 ns in every 20 us;
+* the deck sets clocked and drives the inputs
 x0 vdd 0 inp inn outp outn fbp fbn vcm ib phi gain0 gain1 gain2 pga
 vdd vdd 0 {vdd}
 vcm vcm 0 0.6
 ibias vdd ib 10n
-vin din 0 dc 0 ac 1
-einp inp vcm din 0 0.5
-einn inn vcm din 0 -0.5
 vgain0 gain0 0 0
 vgain1 gain1 0 0
 vgain2 gain2 0 0
@@ -32,7 +29,7 @@ rdcn fbp x0.vgn {rdc} noisy=0
 * With the strings open the circuit also has an operating point with the
 * outputs far above vcm and hardly any loop gain, which the clocked strings
 * never let it reach, so Newton's iterations start at vcm.
-.nodeset v(outp)=0.6 v(outn)=0.6 v(x0.vgp)=0.6 v(x0.vgn)=0.6
+.include start.inc
 
 * a current into one virtual ground for the transimpedance, and the
 * differential current step whose settling gives the effective value

@@ -7,6 +7,11 @@ pga input-referred noise at 12 dB with the strings open
 .param clocked=0
 .include $ROOT/benches/pga/noise.inc
 
+* a differential input from vin
+vin din 0 dc 0 ac 1
+einp inp vcm din 0 0.5
+einn inn vcm din 0 -0.5
+
 .control
 set wr_singlescale
 

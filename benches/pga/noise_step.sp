@@ -4,6 +4,12 @@ pga switched strings' effective value from a clocked current step at 12 dB
 .include $SIGNOFF_NETLIST
 .param clocked=1
 .include $ROOT/benches/pga/noise.inc
+
+* the step needs no input signal; with the voltage-controlled inputs of the
+* other two decks KLU lost its time step at the first clock edges at ss and
+* -40 C on the extracted netlist
+vinp inp vcm 0
+vinn inn vcm 0
 .csparam step={step} inject={inject}
 .options klu method=gear maxord=2
 

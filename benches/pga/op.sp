@@ -26,9 +26,9 @@ xrn1 rn1 rn1 vrep vrep sg13_lv_pmos w=4u l=2u ng=1
 irn1 rn1 0 80n
 xrcm rcm rcm vrep vrep sg13_lv_pmos w=0.5u l=11.3u ng=1
 ircm rcm 0 30n
-xrtail vrep repcm rtail 0 sg13_lv_nmos w=48u l=2u ng=12
+xrtail vrep repcm rtail 0 sg13_lv_nmos w=32u l=2u ng=8
 irtail rtail 0 60n
-xrct vrep repcm rct 0 sg13_lv_nmos w=0.6u l=16u ng=2
+xrct vrep repcm rct 0 sg13_lv_nmos w=0.6u l=4u ng=2
 irct rct 0 15n
 
 .param power=1 start=0 n1={vdd - 0.3} cm={vdd - 0.47} tail=0.5 ctail=0.5

@@ -1,9 +1,14 @@
 pga differential supply rejection at 1 kHz and 12 dB, strings open
 
 * the noise bench's circuit: the strings open with the noiseless stand-in of
-* their effective value, and a differential input from vin
+* their effective value
 .param clocked=0
 .include $ROOT/benches/pga/noise.inc
+
+* a differential input from vin
+vin din 0 dc 0 ac 1
+einp inp vcm din 0 0.5
+einn inn vcm din 0 -0.5
 .options klu
 
 .control

@@ -32,6 +32,8 @@ bphi phi 0 v = min(v(vdd), max(max(v(held), v(change)), v(clock)))
 * operating point at code 4 with phi held, and steps to code 0 at 0.6 ms
 .param hold=0.5m powered=0 code=0 step=1
 .options klu method=gear maxord=2
+.include $ROOT/benches/pga/start.inc
+.include $ROOT/benches/pga/start_ota.inc
 
 .control
 set wr_singlescale

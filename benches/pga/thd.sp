@@ -20,6 +20,8 @@ vclock clock 0 pulse(0 {vdd} 19.666u 1n 1n 332n 20u)
 vhold hold 0 pulse({vdd} 0 {hold} 1n 1n 1 2)
 bphi phi 0 v = max(v(hold), v(clock))
 .options klu method=gear maxord=2
+.include $ROOT/benches/pga/start.inc
+.include $ROOT/benches/pga/start_ota.inc
 
 .control
 save v(outp) v(outn)

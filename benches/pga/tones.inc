@@ -16,4 +16,6 @@ bphi phi 0 v = max(v(hold), v(clock))
 * against 1e-4, and the trapezoidal rule lost its time step at a clock edge
 * at ff, -40 C and 1.32 V at -6 dB, where Gear's second order ran through
 .options klu method=gear maxord=2
+.include $ROOT/benches/pga/start.inc
+.include $ROOT/benches/pga/start_ota.inc
 .param hold=0.5m

@@ -235,11 +235,11 @@ def ports(cell: db.Cell) -> dict:
 # passives
 
 
-def rhigh_string(layout: db.Layout, width_um: float, length_um: float, segments: int, pitch: int) -> Part:
-    """Straight rhigh segments side by side, joined in series at alternating ends by Metal1."""
-    segment = _pcell(layout, "rhigh", w=f"{width_um:g}u", l=f"{length_um:g}u", b=0)
+def resistor_string(layout: db.Layout, kind: str, width_um: float, length_um: float, segments: int, pitch: int) -> Part:
+    """Straight segments of a kit resistor side by side, joined in series at alternating ends by Metal1."""
+    segment = _pcell(layout, kind, w=f"{width_um:g}u", l=f"{length_um:g}u", b=0)
     heads = shapes(segment, "metal1")
-    cell = layout.create_cell(unique_name(layout, f"rhigh_{segments}x{length_um:g}"))
+    cell = layout.create_cell(unique_name(layout, f"{kind}_{segments}x{length_um:g}"))
     for index in range(segments):
         cell.insert(db.CellInstArray(segment.cell_index(), db.Trans(index * pitch, 0)))
     for index in range(segments - 1):

@@ -5,7 +5,7 @@ import klayout.db as db
 
 from ..kit import KitError
 from ..netlist import design, parse_subcircuit, render
-from .devices import draw, label, mim, mos, pad_size, rhigh_string, shapes, wire
+from .devices import draw, label, mim, mos, pad_size, resistor_string, shapes, wire
 from .place import Placed, Slot, grid, place_at
 from .route import Lanes, nearest, snap, stack, subtract, trunk
 from .tech import nm, new_layout, rule
@@ -164,7 +164,8 @@ def _devices(layout: db.Layout, values: dict, devices: dict, style: dict) -> tup
     nulling = _table(values, "nulling")
     parts = {
         "miller": mim(layout, _table(values, "miller", "side_um"), reach),
-        "string": rhigh_string(layout, nulling["width_um"], nulling["length_um"], nulling["segments"], nm(style["resistor_pitch_um"])),
+        "string": resistor_string(layout, nulling["kind"], nulling["width_um"], nulling["length_um"], nulling["segments"],
+                                  nm(style["resistor_pitch_um"])),
     }
     return grids, parts
 

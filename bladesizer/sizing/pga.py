@@ -104,7 +104,8 @@ FREQUENCIES = np.logspace(0, 8, 321)
 
 @dataclass(frozen=True)
 class Stages:
-    """Small-signal model of the two-stage Miller OTA, one side."""
+    """Small-signal model of the two-stage Miller OTA, one side. cz is the nulling
+    resistor's capacitance to the substrate, spread evenly along it."""
     gm1: float
     r1: float
     c1: float
@@ -112,21 +113,35 @@ class Stages:
     r2: float
     cc: float
     rz: float
+    cz: float = 0.0
+
+    def miller(self, frequency) -> tuple:
+        """Admittances (y11, y12, y22) of the miller branch between n1 and the output:
+        the nulling resistor as a uniform RC line, then cc."""
+        s = 2j * np.pi * np.asarray(frequency, dtype=float)
+        if self.cz <= 0:
+            series = s * self.cc / (1 + s * self.rz * self.cc)
+            return series, -series, series
+
+        # chain matrix of the line times that of the series cc
+        theta = np.sqrt(s * self.rz * self.cz)
+        impedance = np.sqrt(self.rz / (s * self.cz))
+        a, b = np.cosh(theta), impedance * np.sinh(theta)
+        c, d = np.sinh(theta) / impedance, np.cosh(theta)
+        b, d = a / (s * self.cc) + b, c / (s * self.cc) + d
+        return d / b, -1 / b, a / b
 
     def gain(self, frequency, load):
         """Differential gain A(j 2 pi f) with the output loaded by the admittance load
         (siemens, at each frequency)."""
         s = 2j * np.pi * np.asarray(frequency, dtype=float)
-        c1, cc, rz = self.c1, self.cc, self.rz
-        y1 = 1 / self.r1 + s * c1
+        y1 = 1 / self.r1 + s * self.c1
         y2 = 1 / self.r2 + load
-
-        # the miller branch: cc in series with rz between n1 and the output
-        yc = s * cc / (1 + s * rz * cc)
+        y11, y12, y22 = self.miller(frequency)
 
         # nodal analysis of n1 and the output for a unit input current into n1
-        determinant = (y1 + yc) * (y2 + yc) - yc * (yc - self.gm2)
-        output = -(yc - self.gm2) / determinant
+        determinant = (y1 + y11) * (y2 + y22) - y12 * (y12 + self.gm2)
+        output = (y12 + self.gm2) / determinant
         return self.gm1 * output
 
 
@@ -454,7 +469,7 @@ class Ota:
         c_out = stage.drain_capacitance * w9 + reference.drain_capacitance * w_out + sense.gate_capacitance * w5 + wiring
         cc = passives["cmim_f_per_um2"] * choice.miller_um**2 + passives["cmim_f_per_um"] * 4 * choice.miller_um
         rz = passives["segment_ohm"] * choice.segments
-        stages = Stages(gm1, 1 / (gds1 + gds3), c1, gm9, 1 / (gds9 + gds_out), cc, rz)
+        stages = Stages(gm1, 1 / (gds1 + gds3), c1, gm9, 1 / (gds9 + gds_out), cc, rz, passives["segment_f"] * choice.segments)
         dc_gain = gm1 / (gds1 + gds3) * gm9 / (gds9 + gds_out)
 
         # the five codes' loops through the pga's feedback network
@@ -510,6 +525,7 @@ class Ota:
             "slew_mv_per_us": sink / (max(self.network_capacitance(ci, cf, c_gate) for ci, cf in self.codes()) + load_c + c_out + cc) * 1e-3,
             "miller_pf": cc * 1e12,
             "nulling_mohm": rz * 1e-6,
+            "nulling_ff": stages.cz * 1e15,
             "gm1_us": gm1 * 1e6,
             "gm2_us": gm9 * 1e6,
             "pair_gm_id": pair.gm_id,
@@ -683,34 +699,55 @@ def mim_fit(figures) -> tuple[float, float]:
     return float(area), float(edge)
 
 
-def passives_deck(corner, width_um: float, length_um: float) -> str:
+RESISTORS = ("rhigh", "rppd")
+
+
+def passives_deck(corner, kind: str, width_um: float, length_um: float) -> str:
+    """One nulling segment's resistance, and its capacitance to the substrate from an
+    end whose far end is left open."""
     from ..spice import corner_header
     return f"""passives of the ota's compensation at {corner.name}
 {corner_header(corner)}vr r 0 1
-xr r 0 0 rhigh w={width_um:g}u l={length_um:g}u
+xr r 0 0 {kind} w={width_um:g}u l={length_um:g}u
+vo o 0 dc 0 ac 1
+xo o open 0 {kind} w={width_um:g}u l={length_um:g}u
+ro open 0 1e15
 {MIM_LINES}.control
 op
 let segment_ohm = -1 / i(vr)
 echo "segment_ohm = $&segment_ohm"
-{MIM_CONTROL}.endc
+{MIM_CONTROL}let segment_f = abs(i(vo)) / (2 * pi * 1k)
+echo "segment_f = $&segment_f"
+.endc
 .end
 """
 
 
+def resistor_kind(nulling: dict) -> str:
+    kind = nulling.get("kind")
+    if kind not in RESISTORS:
+        raise KitError(f"blocks/{BLOCK}/design.toml: the nulling resistor's kind must be one of {', '.join(RESISTORS)}, got {kind!r}")
+    return kind
+
+
 def passives(corners: list, nulling: dict, folder: Path, workers=None) -> tuple[dict, int]:
-    """Resistance of one nulling segment and the MIM capacitance per um2 and per um of edge
-    at each corner, from one ngspice run a corner; returns the figures and the count of runs."""
+    """Resistance and capacitance of one nulling segment and the MIM capacitance per um2
+    and per um of edge at each corner, from one ngspice run a corner; returns the figures
+    and the count of runs."""
     from ..spice import run_many
+    kind = resistor_kind(nulling)
     width, length = _number(nulling, "width_um"), _number(nulling, "length_um")
-    jobs = [(passives_deck(corner, width, length), folder / corner.name, ["segment_ohm", "small_f", "large_f"])
+    jobs = [(passives_deck(corner, kind, width, length), folder / corner.name, ["segment_ohm", "small_f", "large_f", "segment_f"])
             for corner in corners]
     results = run_many(jobs, workers=workers)
     found = {}
     for corner, figures in zip(corners, results):
         area, edge = mim_fit(figures)
-        if figures["segment_ohm"] <= 0 or area <= 0:
-            raise KitError(f"passives at {corner.name}: a segment of {figures['segment_ohm']:g} ohm and {area:g} F/um2 make no sense")
-        found[corner.name] = {"segment_ohm": figures["segment_ohm"], "cmim_f_per_um2": float(area), "cmim_f_per_um": float(edge)}
+        if figures["segment_ohm"] <= 0 or figures["segment_f"] <= 0 or area <= 0:
+            raise KitError(f"passives at {corner.name}: a segment of {figures['segment_ohm']:g} ohm and "
+                           f"{figures['segment_f']:g} F and {area:g} F/um2 make no sense")
+        found[corner.name] = {"segment_ohm": figures["segment_ohm"], "segment_f": figures["segment_f"],
+                              "cmim_f_per_um2": float(area), "cmim_f_per_um": float(edge)}
     return found, len(jobs)
 
 
@@ -784,7 +821,8 @@ def sizing(ota: Ota, choice: Choice) -> dict:
             "cmfb_pair": group("cmfb_pair", choice.cmfb_length, fingers["cmfb_pair"]),
         },
         "miller": {"side_um": choice.miller_um},
-        "nulling": {"width_um": nulling["width_um"], "length_um": nulling["length_um"], "segments": choice.segments},
+        "nulling": {"kind": resistor_kind(nulling), "width_um": nulling["width_um"], "length_um": nulling["length_um"],
+                    "segments": choice.segments},
         "predicted": predicted,
         "crossings": crossings,
     }

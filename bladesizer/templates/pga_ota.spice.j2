@@ -24,8 +24,8 @@
 
 * miller compensation with nulling resistors
 {% for segment in range(nulling.segments) -%}
-xrzp{{ segment }} {{ "n1n" if segment == 0 else "rzp%d" % segment }} {{ "zp" if segment == nulling.segments - 1 else "rzp%d" % (segment + 1) }} vss rhigh w={{ nulling.width_um | um }} l={{ nulling.length_um | um }}
-xrzn{{ segment }} {{ "n1p" if segment == 0 else "rzn%d" % segment }} {{ "zn" if segment == nulling.segments - 1 else "rzn%d" % (segment + 1) }} vss rhigh w={{ nulling.width_um | um }} l={{ nulling.length_um | um }}
+xrzp{{ segment }} {{ "n1n" if segment == 0 else "rzp%d" % segment }} {{ "zp" if segment == nulling.segments - 1 else "rzp%d" % (segment + 1) }} vss {{ nulling.kind }} w={{ nulling.width_um | um }} l={{ nulling.length_um | um }}
+xrzn{{ segment }} {{ "n1p" if segment == 0 else "rzn%d" % segment }} {{ "zn" if segment == nulling.segments - 1 else "rzn%d" % (segment + 1) }} vss {{ nulling.kind }} w={{ nulling.width_um | um }} l={{ nulling.length_um | um }}
 {% endfor -%}
 xccp zp outp cap_cmim w={{ miller.side_um | um }} l={{ miller.side_um | um }}
 xccn zn outn cap_cmim w={{ miller.side_um | um }} l={{ miller.side_um | um }}
