@@ -9,6 +9,9 @@ vgain1 gain1 0 {vdd * bit1}
 vgain2 gain2 0 {vdd * bit2}
 
 .control
+* an operating point that Newton's iterations miss falls back on a 2 ms
+* transient from rest, long enough for the pga to settle, not ngspice's 10 us
+optran 1 1 1 1u 2m 0
 set wr_singlescale
 save v(inp) v(inn) v(outp) v(outn)
 

@@ -40,6 +40,9 @@ rdcn fbp x0.vgn {rdc} noisy=0
 .options klu
 
 .control
+* an operating point that Newton's iterations miss falls back on a 2 ms
+* transient from rest, long enough for the pga to settle, not ngspice's 10 us
+optran 1 1 1 1u 2m 0
 set wr_singlescale
 foreach code 0 1 2 3 4
   foreach closed 1 0

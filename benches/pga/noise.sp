@@ -13,6 +13,9 @@ einp inp vcm din 0 0.5
 einn inn vcm din 0 -0.5
 
 .control
+* an operating point that Newton's iterations miss falls back on a 2 ms
+* transient from rest, long enough for the pga to settle, not ngspice's 10 us
+optran 1 1 1 1u 2m 0
 set wr_singlescale
 
 op

@@ -14,6 +14,9 @@ vinn inn vcm 0
 .options klu method=gear maxord=2
 
 .control
+* an operating point that Newton's iterations miss falls back on a 2 ms
+* transient from rest, long enough for the pga to settle, not ngspice's 10 us
+optran 1 1 1 1u 2m 0
 set wr_singlescale
 
 * one sample a clock period, just before each closure

@@ -36,7 +36,9 @@ irct rct 0 15n
 .nodeset v(outp)={power * (0.6 + start)} v(outn)={power * (0.6 + start)} v(x0.vgp)={power * (0.6 + start)} v(x0.vgn)={power * (0.6 + start)}
 .nodeset v(x0.xota.n1p)={power * (n1 + start)} v(x0.xota.n1n)={power * (n1 + start)} v(x0.xota.cmfb)={power * (cm + start)} v(x0.xota.cmo)={power * (cm + start)}
 .nodeset v(x0.xota.tail)={power * (tail + start)} v(x0.xota.ctailp)={power * (ctail + start)} v(x0.xota.ctailn)={power * (ctail + start)}
-.options reltol=1e-4
+* Newton's steps are damped, as in benches/pga/start.inc; without it some
+* mismatch samples took minutes of gmin stepping to the same solution
+.options reltol=1e-4 nodedamping=1
 
 .control
 * no transient operating point: one that newton iterations, gmin stepping

@@ -12,6 +12,9 @@ einn inn vcm din 0 -0.5
 .options klu
 
 .control
+* an operating point that Newton's iterations miss falls back on a 2 ms
+* transient from rest, long enough for the pga to settle, not ngspice's 10 us
+optran 1 1 1 1u 2m 0
 op
 let vg = ((v(x0.vgp) + v(x0.vgn)) / 2 - v(vcm)) * 1000
 set vg = "$&vg"

@@ -12,5 +12,6 @@
 * ran out to about 1e10 V and left KLU a singular matrix, and the transient
 * operating point that ngspice fell back on left a segment cut off. The steps
 * are therefore damped, and a shunt of 1 TOhm on every node, 0.6 pA at vcm,
-* keeps the matrix regular.
+* keeps the matrix regular; it moves the outputs' common mode by about
+* 0.2 mV and the supply current by about 0.3 nA.
 .options rshunt=1e12 nodedamping=1

@@ -36,6 +36,9 @@ bphi phi 0 v = min(v(vdd), max(max(v(held), v(change)), v(clock)))
 .include $ROOT/benches/pga/start_ota.inc
 
 .control
+* an operating point that Newton's iterations miss falls back on a 2 ms
+* transient from rest, long enough for the pga to settle, not ngspice's 10 us
+optran 1 1 1 1u 2m 0
 set wr_singlescale
 save v(outp) v(outn) v(x0.vgp) v(x0.vgn) v(vcm) v(gain2)
 tran 5u 15m

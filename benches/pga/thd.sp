@@ -24,6 +24,9 @@ bphi phi 0 v = max(v(hold), v(clock))
 .include $ROOT/benches/pga/start_ota.inc
 
 .control
+* an operating point that Newton's iterations miss falls back on a 2 ms
+* transient from rest, long enough for the pga to settle, not ngspice's 10 us
+optran 1 1 1 1u 2m 0
 save v(outp) v(outn)
 tran 1u $&stop $&start 1u
 linearize v(outp) v(outn)

@@ -7,6 +7,9 @@ vgain2 gain2 0 0
 
 
 .control
+* an operating point that Newton's iterations miss falls back on a 2 ms
+* transient from rest, long enough for the pga to settle, not ngspice's 10 us
+optran 1 1 1 1u 2m 0
 save v(inp) v(inn) v(outp) v(outn)
 tran 1u $&stop $&start 1u
 linearize v(inp) v(inn) v(outp) v(outn)
