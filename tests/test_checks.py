@@ -372,4 +372,4 @@ def test_no_powerup_hold_patch_takes_out_only_the_hold_after_power_up(tmp_path):
     changed = [line for line in after if line not in before and not line.startswith("*")]
     assert changed == ["vreset held 0 pwl(0 {vdd * powered} {hold} {vdd * powered} {hold + 1n} 0)"]
     assert [line for line in after if line.startswith("vchange")] == [line for line in before if line.startswith("vchange")]
-    assert ".param hold=0.5m powered=0 code=0 step=1" in after
+    assert ".param hold=0.5m powered=$POWERED code=$CODE step=$STEP" in after

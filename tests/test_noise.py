@@ -265,21 +265,23 @@ def simulation(tmp_path, monkeypatch, body):
     run = tmp_path / "run"
     run.mkdir()
     monkeypatch.setenv("PATH", stand_in_ngspice(tmp_path / "bin", body))
-    environment = {"SIGNOFF_HEADER": "/corner/header.spice", "SIGNOFF_NETLIST": "/corner/cells.spice"}
+    (tmp_path / "cells.spice").write_text(".subckt pga vdd vss\n.ends\n")
+    environment = {"SIGNOFF_HEADER": "/corner/header.spice", "SIGNOFF_NETLIST": str(tmp_path / "cells.spice")}
     return run, environment
 
 
 def test_simulate_writes_both_decks_with_the_corner_and_runs_them(tmp_path, monkeypatch):
-    run, environment = simulation(tmp_path, monkeypatch, 'echo "ran $2" >> ran.txt\n')
+    run, environment = simulation(tmp_path, monkeypatch, 'echo "ran $2 in ${PWD##*/}" >> ../ran.txt\n')
     noise.simulate(run, environment)
-    assert (run / "ran.txt").read_text().split("\n")[:2] == ["ran noise.sp", "ran noise_step.sp"]
-    for name in noise.DECKS:
-        text = (run / name).read_text()
-        assert ".include /corner/header.spice" in text and ".include /corner/cells.spice" in text
-        assert "$SIGNOFF" not in text and "$ROOT" not in text
-        assert f".include {ROOT}/benches/pga/noise.inc" in text
-    assert ".options klu" in (run / "noise_step.sp").read_text()
-    assert ".options klu" not in (run / "noise.sp").read_text()
+    assert sorted((run / "ran.txt").read_text().split("\n")[:2]) == ["ran run.sp in noise", "ran run.sp in noise_step"]
+    for name in ("noise", "noise_step"):
+        text = (run / name / "run.sp").read_text()
+        assert ".include /corner/header.spice" in text and f".include {tmp_path / 'cells.spice'}" in text
+        assert "$SIGNOFF" not in text and "$ROOT" not in text and ".include start" not in text
+        assert "rdcp fbn x0.vgp {rdc} noisy=0" in text and ".nodeset v(x0.rip)=0.6" in text
+        assert "v(x0.xota_n1p)" in text and "x0.xota." not in text
+    assert ".options klu" in (run / "noise_step" / "run.sp").read_text()
+    assert ".options klu" not in (run / "noise" / "run.sp").read_text()
 
 
 @pytest.mark.parametrize("body, message", [
@@ -296,8 +298,11 @@ def test_missing_ngspice_or_corner_fails(tmp_path, monkeypatch):
     run = tmp_path / "run"
     run.mkdir()
     monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    (tmp_path / "cells.spice").write_text(".subckt pga vdd vss\n.ends\n")
     with pytest.raises(noise.NoiseError, match="ngspice cannot be started"):
-        noise.simulate(run, {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n"})
+        noise.simulate(run, {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": str(tmp_path / "cells.spice")})
+    with pytest.raises(noise.NoiseError, match="the netlist cannot be read"):
+        noise.simulate(run, {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": str(tmp_path / "none.spice")})
     with pytest.raises(noise.NoiseError, match="SIGNOFF_NETLIST is not set"):
         noise.simulate(run, {"SIGNOFF_HEADER": "h"})
 

@@ -182,3 +182,32 @@ def test_arguments_are_refused(run, capsys):
     capsys.readouterr()
     assert startup.main(["powerup"]) == 1
     assert figures(capsys)[0] == []
+
+
+def test_simulate_runs_power_up_and_code_step_side_by_side(tmp_path, monkeypatch):
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir()
+    (bin_folder / "ngspice").write_text('#!/bin/sh\ngrep -E "^\\.param hold|^tran|^wrdata" run.sp > settings.txt\n')
+    (bin_folder / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_folder}:/usr/bin:/bin")
+    (tmp_path / "cells.spice").write_text(".subckt pga vdd vss\n.ends\n")
+    run_folder = tmp_path / "run"
+    run_folder.mkdir()
+    startup.simulate(run_folder, {"SIGNOFF_HEADER": "/corner/header.spice",
+                                  "SIGNOFF_NETLIST": str(tmp_path / "cells.spice")})
+    powerup = (run_folder / "powerup" / "settings.txt").read_text().splitlines()
+    code = (run_folder / "code" / "settings.txt").read_text().splitlines()
+    assert powerup == [".param hold=0.5m powered=0 code=0 step=1", "tran 5u 15m",
+                       "wrdata ../startup_powerup.txt v(outp) v(outn) v(x0.vgp) v(x0.vgn) v(vcm) v(gain2)"]
+    assert code == [".param hold=0.5m powered=1 code=1 step=0.6m", "tran 5u 7.6m",
+                    "wrdata ../startup_code.txt v(outp) v(outn) v(x0.vgp) v(x0.vgn) v(vcm) v(gain2)"]
+    assert "v(x0.xota_n1p)" in (run_folder / "code" / "run.sp").read_text()
+
+
+def test_a_failed_run_prints_no_figure(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", "/corner/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/corner/cells.spice")
+    assert startup.main(["--simulate"]) == 1
+    assert figures(capsys)[0] == []

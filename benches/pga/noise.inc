@@ -30,6 +30,7 @@ rdcn fbp x0.vgn {rdc} noisy=0
 * outputs far above vcm and hardly any loop gain, which the clocked strings
 * never let it reach, so Newton's iterations start at vcm.
 .include start.inc
+.include start_ota.inc
 
 * a current into one virtual ground for the transimpedance, and the
 * differential current step whose settling gives the effective value

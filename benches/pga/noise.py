@@ -1,17 +1,15 @@
 import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
+import decks
 import wrdata
 
 SPECTRUM = "noise_spectrum.txt"
 TRANSFER = "noise_transfer.txt"
 STEP = "noise_step.txt"
 DECKS = ("noise.sp", "noise_step.sp")
-PLACES = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST")
-BENCHES = Path(__file__).resolve().parent
 
 BOLTZMANN = 1.380649e-23
 VG_LIMIT_MV = 20.0
@@ -107,34 +105,12 @@ def noise(spectrum: list, transfer: list, resistance: float, temperature: float)
 
 
 def simulate(folder: Path, environment=os.environ) -> None:
-    """Writes the two decks into folder with the corner's header and netlist
-    and runs each in ngspice there. .noise does not run with KLU, and the
+    """Runs the two decks side by side, each in its own folder, with the
+    corner's header and netlist. .noise does not run with KLU, and the
     clocked step takes hours after extraction without it, so they are two
-    runs. A run that exits non-zero or prints an error fails."""
-    places = {"$ROOT": str(BENCHES.parents[1])}
-    for name in PLACES:
-        if not environment.get(name):
-            raise NoiseError(f"{name} is not set")
-        places[f"${name}"] = environment[name]
-    for name in DECKS:
-        try:
-            text = (BENCHES / name).read_text()
-        except OSError as error:
-            raise NoiseError(f"{name}: cannot be read ({error})") from None
-        for place, value in places.items():
-            text = text.replace(place, value)
-        (folder / name).write_text(text)
-        log = folder / f"{Path(name).stem}.log"
-        try:
-            done = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True)
-        except OSError as error:
-            raise NoiseError(f"ngspice cannot be started ({error})") from None
-        output = done.stdout + done.stderr
-        log.write_text(output)
-        errors = [line.strip() for line in output.splitlines() if line.strip().lower().startswith("error")]
-        if done.returncode or errors:
-            reason = errors[0] if errors else f"exit code {done.returncode}"
-            raise NoiseError(f"{name}: {reason}; see {log}")
+    runs."""
+    written = {Path(name).stem: decks.write(name, environment, NoiseError) for name in DECKS}
+    decks.run(written, folder, NoiseError)
 
 
 def main(argv=None) -> int:

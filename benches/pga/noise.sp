@@ -25,7 +25,7 @@ echo "noise: virtual grounds $vg mV from vcm"
 
 noise v(outp, outn) vin lin 261 300 6.8k
 setplot noise1
-wrdata noise_spectrum.txt inoise_spectrum
+wrdata ../noise_spectrum.txt inoise_spectrum
 
 * differential gain, then the transimpedance from vgp
 ac lin 261 300 6.8k
@@ -36,6 +36,6 @@ ac lin 261 300 6.8k
 let h = mag({$gain}.v(outp) - {$gain}.v(outn))
 let z = mag(v(outp) - v(outn))
 let vg_mv = h * 0 + $vg
-wrdata noise_transfer.txt h z vg_mv
+wrdata ../noise_transfer.txt h z vg_mv
 .endc
 .end

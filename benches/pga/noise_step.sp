@@ -25,6 +25,6 @@ tran 20u 1.6m 79.6u 1u
 linearize v(outp) v(outn)
 let vout = v(outp) - v(outn)
 let injected = inject * (time gt step)
-wrdata noise_step.txt vout injected
+wrdata ../noise_step.txt vout injected
 .endc
 .end

@@ -2,9 +2,12 @@ import os
 import sys
 from pathlib import Path
 
+import decks
 import wrdata
 
 RUNS = (("powerup", "startup_powerup.txt"), ("code", "startup_code.txt"))
+SETTINGS = {"powerup": {"POWERED": 0, "CODE": 0, "STEP": 1, "STOP": "15m"},
+            "code": {"POWERED": 1, "CODE": 1, "STEP": "0.6m", "STOP": "7.6m"}}
 NAMES = ("time", "outp", "outn", "vgp", "vgn", "vcm", "gain2")
 TERMS = ("outp - vcm", "outn - vcm", "outp - outn", "vg - vcm")
 LIMIT_V = 20e-3
@@ -78,14 +81,29 @@ def judge(columns: list, stepped: bool) -> tuple:
     return settle(times, errors(outp, outn, vgp, vgn, vcm), start, stepped)
 
 
+def simulate(folder: Path, environment=os.environ) -> None:
+    """Runs the power-up and the code step side by side, each in its own
+    folder, and leaves startup_powerup.txt and startup_code.txt in folder."""
+    written = {name: decks.write("startup.sp", environment, StartupError, {**values, "RUN": name})
+               for name, values in SETTINGS.items()}
+    decks.run(written, folder, StartupError)
+
+
 def main(argv=None) -> int:
     """Reads startup_powerup.txt and startup_code.txt in SIGNOFF_DIR and prints
-    settle_ms once for each, power-up first. A file it cannot read or judge
-    exits 1 and prints no figure."""
+    settle_ms once for each, power-up first, after running the decks with
+    --simulate. A failed run or a file it cannot read or judge exits 1 and
+    prints no figure."""
     argv = sys.argv[1:] if argv is None else argv
-    if argv:
-        print("startup: takes no arguments", file=sys.stderr)
+    if argv not in ([], ["--simulate"]):
+        print(f"startup: unknown arguments {' '.join(argv)}", file=sys.stderr)
         return 1
+    if argv:
+        try:
+            simulate(Path(os.environ.get("SIGNOFF_DIR", ".")))
+        except StartupError as error:
+            print(f"startup: {error}", file=sys.stderr)
+            return 1
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     found = []
     for name, file in RUNS:

@@ -1,4 +1,7 @@
-pga start-up from a 10 us supply ramp at 12 dB, and a gain code step from -12 dB to 12 dB
+pga start-up from a 10 us supply ramp at 12 dB, or a gain code step from -12 dB to 12 dB
+
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
 
 * At power-up every source of the pga's own rises with the supply, so the
 * run starts from the all-zero state that the amplifier must leave on its
@@ -29,8 +32,9 @@ vchange change 0 pwl(0 0 {step} 0 {step + 1n} {vdd * code} {step + hold} {vdd * 
 bphi phi 0 v = min(v(vdd), max(max(v(held), v(change)), v(clock)))
 
 * power-up with code 0 throughout; the code step starts powered, from the
-* operating point at code 4 with phi held, and steps to code 0 at 0.6 ms
-.param hold=0.5m powered=0 code=0 step=1
+* operating point at code 4 with phi held, and steps to code 0 at 0.6 ms.
+* benches/pga/startup.py gives each run its deck and folder.
+.param hold=0.5m powered=$POWERED code=$CODE step=$STEP
 .options klu method=gear maxord=2
 .include $ROOT/benches/pga/start.inc
 .include $ROOT/benches/pga/start_ota.inc
@@ -41,17 +45,8 @@ bphi phi 0 v = min(v(vdd), max(max(v(held), v(change)), v(clock)))
 optran 1 1 1 1u 2m 0
 set wr_singlescale
 save v(outp) v(outn) v(x0.vgp) v(x0.vgn) v(vcm) v(gain2)
-tran 5u 15m
+tran 5u $STOP
 linearize v(outp) v(outn) v(x0.vgp) v(x0.vgn) v(vcm) v(gain2)
-wrdata startup_powerup.txt v(outp) v(outn) v(x0.vgp) v(x0.vgn) v(vcm) v(gain2)
-destroy all
-
-alterparam powered = 1
-alterparam code = 1
-alterparam step = 0.6m
-reset
-tran 5u 7.6m
-linearize v(outp) v(outn) v(x0.vgp) v(x0.vgn) v(vcm) v(gain2)
-wrdata startup_code.txt v(outp) v(outn) v(x0.vgp) v(x0.vgn) v(vcm) v(gain2)
+wrdata ../startup_$RUN.txt v(outp) v(outn) v(x0.vgp) v(x0.vgn) v(vcm) v(gain2)
 .endc
 .end
