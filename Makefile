@@ -1,6 +1,6 @@
 VENV ?= .venv
 PY = $(VENV)/bin/python
-# the whole pga last, because routing it takes about two minutes
+# the whole pga last, because routing it takes about three minutes
 BLOCKS = pga_ota pga_swres pga_switch pga_ri pga_caparray pga_decoder pga
 NETLISTS = $(BLOCKS)
 # the cells with own checks

@@ -493,3 +493,24 @@ simulations of resized copies.
        table of its process and temperature. tests/test_characterise.py: a
        sizing without a crossing's prediction, or with one the project lacks,
        is refused.
+
+Review of the signed-off PGA
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - Extracted phase margin at -12 dB with bcs passives at 85 C: 49.4 to
+       50.4 deg at ss, ff, sf and fs.
+     - serious
+     - R_z in rppd, the Miller capacitor at least 33 um, sf and fs among
+       the crossings. The solver still leaves out the layout's wiring.
+     - The loop bench at every crossing, least 64.55 deg at sf
+       (doc/pga.rst).

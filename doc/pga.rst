@@ -34,7 +34,7 @@ capacitor array's shield reaches vss through its own ptap ring and the
 substrate, because the router weighs every polygon that touches a pin, and
 the shield covers the array.
 
-From ``bladesizer draw pga`` of this release:
+From ``bladesizer draw pga`` of commit 4ca67f3:
 
 .. list-table::
    :header-rows: 1
@@ -42,18 +42,18 @@ From ``bladesizer draw pga`` of this release:
    * - figure
      - value
    * - cell
-     - 382.1 x 490.6 um, 187,469 um2
+     - 382.1 x 502.3 um, 191,955 um2
    * - routed nets
      - 40
    * - vias
-     - 572
+     - 560
    * - wire length (um)
-     - Metal1 66, Metal2 2358, Metal3 6622, Metal4 1899
+     - Metal1 62, Metal2 2451, Metal3 6626, Metal4 2056
    * - routing time
-     - 121 s
+     - 180 s
 
-``signoff run signoff/pga.toml`` of this release passes drc, lvs (466 devices
-and 14 ports match) and pex (9828 fF of wiring) on pga. The stretch row area
+CI's ``signoff run signoff/pga.toml`` of commit 4ca67f3 passes drc, lvs (556
+devices and 14 ports match) and pex (10,487 fF of wiring) on pga. The stretch row area
 asks for 40,000 um2. The two sides' banks alone hold 64 pF of MIM at
 1.5 fF/um2, 42,500 um2 before their ring of dummy units and their wiring, so
 no layout of these banks meets that row, which stays on ``signoff/pending``.
@@ -67,12 +67,31 @@ output loaded with 1 pF and 20 nA. It starts Newton's iterations from the
 replicas and nodesets of the OTA's benches, solves the operating point from
 two starts 10 mV apart, and prints idd_na, the supply current with the 10 nA
 reference, and vocm_mv, the outputs' common mode minus vcm. A failed or
-moving operating point prints 1e6 and 1000. tests/test_benches.py holds it
+moving operating point prints 1e6 and 1000. The bench keeps ngspice's default
+solver, about 25 s a run after extraction: with KLU, gmin stepping ends on
+a node that has no DC path, at 1 kV, and the bench would pass it. tests/test_benches.py holds it
 against a stand-in of known supply current and offset, and a stand-in whose
 operating point cannot be solved.
 
-After extraction (``signoff sim signoff/pga.toml op`` of this release, as the
-rows of ``signoff run`` take them):
+The other benches start Newton's iterations from ``benches/pga/start.inc``:
+the outputs, the virtual grounds and the plates of the switched elements at
+vcm, damped Newton steps and a 1 TOhm shunt on every node. They also
+include ``benches/pga/start_ota.inc``, which starts the OTA's inner nodes
+near their levels under the schematic's names. signoff turns these into the
+extracted netlist's names (``x0.xota.n1p`` into ``x0.xota_n1p``) in the
+decks that it runs, and ``benches/pga/decks.py`` does the same in those of
+the command benches. Without them the psrr deck needed source stepping for
+each of its three operating points, 27 s a sample against 2 s. An
+operating point that Newton's iterations miss falls back on a 2 ms transient
+from rest, in which the PGA settles. Without these, at ss and -40 C Newton's
+steps on the nulling strings' 110 segments ran out to about 1e10 V, KLU
+found the matrix singular, and ngspice's own fallback of 10 us left the PGA
+unsettled. The op bench damps its steps too, but takes no shunt, which moves
+the supply current by about 0.3 nA and the output common mode by about
+0.2 mV.
+
+After extraction, from CI's ``signoff run signoff/pga.toml`` of commit
+4ca67f3:
 
 .. list-table::
    :header-rows: 1
@@ -85,24 +104,26 @@ rows of ``signoff run`` take them):
    * - supply_current (nA), at 1.2 V
      - at most 450
      - 383.5
-     - 384.1
-     - 382.8
+     - 384.0
+     - 382.9
    * - output_cm (mV), 40 mismatch samples at tt
      - within 20
-     - -1.5 to 10.0
+     - -3.3 to 9.5
      -
      -
 
-The 40 samples of the output common mode have a mean of 3.5 mV and a
-standard deviation of 2.5 mV.
+The 40 samples of the output common mode have a mean of 2.6 mV and a
+standard deviation of 3.0 mV.
 
 ``benches/pga/tran.sp`` drives twelve tones of 1 mV a side, from 100 Hz to
 20 kHz, all whole multiples of 100 Hz, at 12 dB with phi held closed for
 0.5 ms and then closed for 333 ns in every 20 us. After 4 ms of settling it
 writes the differential input and output of one 10 ms window on a 1 us step.
-``benches/pga/gains.sp`` runs the same stimulus at codes 1 to 4 in turn by
-alterparam, each from its own operating point with the hold, and writes one
-file a code. Both take the stimulus from ``benches/pga/tones.inc``, whose
+``python3 benches/pga/gains.py --simulate``, the gains bench's command,
+writes ``benches/pga/gains.sp`` once for each of codes 1 to 4 and runs the
+four decks side by side, each in its own folder and from its own operating
+point with the hold, so that a corner takes one transient's time, about
+9 minutes after extraction, instead of four. Each deck writes one file. Both take the stimulus from ``benches/pga/tones.inc``, whose
 two phi sources are pulses, so that the end of the hold and every clock edge
 are breakpoints of the simulator. They run with KLU, which factors the
 extracted netlist's matrix about a hundred times faster than the default
@@ -126,12 +147,12 @@ missing and garbled files.
 The second simulation is ``benches/pga/tran_ac.py``, run by hand: an .ac of
 the schematic at 12 dB with each string replaced by a resistor of its swres
 R_eff, read at the same tones through the same band(). At tt with 195.9 MOhm
-it gives 11.8228 dB, 195.27 Hz and 7829.7 Hz; ``signoff sim
-signoff/pga.toml tran --schematic --corner tt`` of this release reads
-11.8206 dB, 196.0 Hz and 7827.4 Hz.
+it gives 11.8226 dB, 195.27 Hz and 7839.0 Hz; ``signoff sim
+signoff/pga.toml tran --schematic --corner tt`` of commit 59cfaf3 reads
+11.819 dB, 196.0 Hz and 7835.8 Hz.
 
 After extraction, from CI's ``signoff run signoff/pga.toml`` of commit
-282b760 (Gear and KLU):
+4ca67f3:
 
 .. list-table::
    :header-rows: 1
@@ -143,29 +164,29 @@ After extraction, from CI's ``signoff run signoff/pga.toml`` of commit
      - fast
    * - gain_12db (dB)
      - 11.5 to 12.5
-     - 11.79
+     - 11.77
      - 11.75
-     - 11.78
+     - 11.77
    * - f_low (Hz)
      - at most 400
-     - 196.4
-     - 168.0
-     - 250.1
+     - 196.3
+     - 167.8
+     - 249.7
    * - f_high (Hz)
      - at least 5000
-     - 7351
-     - 5933
-     - 9242
+     - 7362
+     - 5937
+     - 9245
    * - gain_6db (dB)
      - 5.5 to 6.5
      - 5.79
-     - 5.76
-     - 5.78
+     - 5.75
+     - 5.77
    * - gain_0db (dB)
      - -0.5 to 0.5
-     - -0.20
+     - -0.21
      - -0.24
-     - -0.22
+     - -0.23
    * - gain_m6db (dB)
      - -6.5 to -5.5
      - -6.23
@@ -177,8 +198,8 @@ After extraction, from CI's ``signoff run signoff/pga.toml`` of commit
      - -12.24
      - -12.22
 
-At tt the other four codes put the lower corner at 197 to 198 Hz and the
-upper corner at 8.1 to 8.9 kHz, above the 12 dB code's 7.35 kHz, where the
+At tt the other four codes put the lower corner at 197.0 to 197.6 Hz and
+the upper corner at 8.1 to 8.9 kHz, above the 12 dB code's 7.36 kHz, where the
 loop gain at the upper corner is least.
 
 Noise
@@ -186,8 +207,9 @@ Noise
 
 ngspice has no periodic noise analysis, so the noise bench runs .noise with
 the strings open and adds their noise afterwards. ``python3
-benches/pga/noise.py --simulate``, the bench's command, writes two decks into
-the run folder with the corner's header and netlist and runs both, because
+benches/pga/noise.py --simulate``, the bench's command, writes two decks with
+the corner's header and netlist and runs them side by side in folders of
+their own, because
 ngspice runs no .noise with KLU and the clocked transient takes hours after
 extraction without it. Both take the circuit from ``benches/pga/noise.inc``:
 the PGA at 12 dB with its loads, a differential input of 1 V AC from vin and,
@@ -244,16 +266,18 @@ grounds and phases just either side of their limits, two crossings in
 either order, and the worst run moved between codes and states.
 
 A hand calculation at -12 dB and tt from the solver's figures (gm1 =
-2.16 uS, gm2 = 2.42 uS, C_c = 1.69 pF and R_z = 1.36 MOhm in
-``blocks/pga/sizing.json``) takes the feedback factor as 0.94 (C_F of 16 pF
-against R_I of 1.1 MOhm and the input pair's gates), about 1.8 pF on each
-output and 0.15 pF on the first stage's output. It gives a unity-gain
-frequency of 0.94 gm1 / (2 pi C_c) = 192 kHz, the second pole at 214 kHz,
-the nulling zero at 99 kHz and its pole at 780 kHz, and a margin of
-90 - 41.9 + 62.6 - 13.8 = 97 deg. The schematic's loop bench at tt reads
-142 kHz and 83.4 deg (``signoff sim signoff/pga.toml loop --schematic
---corner tt``), and after extraction 72.4 deg. The hand figure lies above
-both by the load and pole estimates that it leaves out. A return ratio of the
+2.15 uS, gm2 = 2.42 uS, C_c = 1.64 pF, R_z = 1.68 MOhm and its 0.32 pF to
+the substrate in ``blocks/pga/sizing.json``) takes the feedback factor as
+0.94 (C_F of 16 pF against R_I of 1.1 MOhm and the input pair's gates),
+about 1.8 pF on each output, and 0.15 pF on the first stage's output plus
+half the nulling string's capacitance. It gives a unity-gain frequency of
+0.94 gm1 / (2 pi C_c) = 197 kHz, the second pole at 214 kHz, the nulling
+zero 1 / (2 pi C_c (R_z - 1/gm2)) at 76 kHz and its pole at 305 kHz, and a
+margin of 90 - 42.6 + 68.8 - 32.8 = 83.4 deg. The schematic's loop bench at
+tt reads 172 kHz and 81.6 deg (``signoff sim signoff/pga_crossings.toml loop
+--schematic --corner tt``), and after extraction 74.34 deg. The hand figure
+lies above the schematic's by the load and pole estimates that it leaves
+out. A return ratio of the
 wrong sign would read 180 deg at 0.1 Hz, and a phase of the wrong sign would
 put the margin past 180 deg, and both print -180 deg.
 
@@ -274,7 +298,9 @@ source at 0.6 V throughout so that nothing but the PGA lifts the virtual
 grounds. phi is held closed for 0.5 ms and then clocked, and the run lasts
 15 ms at 12 dB. A second run starts powered at -12 dB from its operating
 point with phi held, steps the code to 12 dB at 0.6 ms with the hold, and
-lasts another 7 ms. ``benches/pga/startup.py`` prints settle_ms for each run:
+lasts another 7 ms. ``python3 benches/pga/startup.py --simulate``, the
+bench's command, writes both decks from ``benches/pga/startup.sp`` and runs
+them side by side, and the script then prints settle_ms for each run:
 the time after which both outputs stay within 20 mV of vcm, the
 differential output within 20 mV of zero and the virtual grounds' common
 mode within 20 mV of vcm. A run still outside at its end, or a code step
@@ -283,8 +309,8 @@ tests/test_startup.py hold both scripts to each limit just either side, the
 worst code or term in either order, a run not settled before its step,
 damped rings of known overshoot, and missing and garbled files.
 
-After extraction (``signoff sim signoff/pga.toml loop noise cmstep startup
--j 6``, the loop bench at fast again after the change to its nodesets):
+After extraction, from CI's ``signoff run signoff/pga.toml`` of commit
+4ca67f3:
 
 .. list-table::
    :header-rows: 1
@@ -296,50 +322,50 @@ After extraction (``signoff sim signoff/pga.toml loop noise cmstep startup
      - fast
    * - noise (uVrms)
      - at most 30
-     - 25.01
-     - 29.08
-     - 20.71
+     - 25.03
+     - 29.32
+     - 20.77
    * - of which the switched strings (uVrms)
      -
-     - 7.43
-     - 7.13
-     - 7.70
+     - 7.42
+     - 7.12
+     - 7.69
    * - R_eff of the noise bench (MOhm)
      -
-     - 193.2
-     - 210.0
-     - 170.5
+     - 193.9
+     - 210.7
+     - 171.2
    * - phase_margin (deg), -12 dB
      - at least 50
-     - 72.36
-     - 71.51
-     - 72.96
+     - 74.34
+     - 75.48
+     - 72.69
    * - phase_margin_codes (deg)
      - at least 50
-     - 71.53
-     - 71.18
-     - 72.03
+     - 74.34
+     - 75.48
+     - 72.69
    * - cm_overshoot (%)
      - at most 20
-     - 3.06
-     - 3.46
-     - 2.53
+     - 1.33
+     - 1.71
+     - 0.97
    * - startup (ms), power-up
      - at most 5
      - 0.255
-     - 0.310
-     - 0.200
+     - 0.315
+     - 0.195
    * - startup (ms), code 4 to 0
      - at most 5
      - 0
      - 0
      - 0
 
-The lowest margin falls at -6 dB with the strings closed at every corner.
+The lowest margin falls at -12 dB with the strings closed at every corner.
 The code step never takes the PGA past the 20 mV limits, because the
 unselected plates that it joins are parked at vcm. The swres bench reads 207.5, 220.6 and 181.5 MOhm after extraction at
-the three corners (CI's run of commit 282b760), so the string in the PGA
-reads 5 to 7 % lower than alone. On the schematic at tt the two agree within
+the three corners (CI's run of commit 4ca67f3), so the string in the PGA
+reads 4 to 7 % lower than alone. On the schematic at tt the two agree within
 0.7 % (197.2 against 195.9 MOhm), so the difference comes with extraction;
 which of the PGA's extracted wiring causes it was not traced. That share of the noise is 7.4 uVrms of 25.0, so 7 % on R_eff moves
 the total by about 0.3 %.
@@ -347,18 +373,22 @@ the total by about 0.3 %.
 Crossings
 ~~~~~~~~~
 
-``signoff/pga_crossings.toml`` adds six corners to the specification's
+``signoff/pga_crossings.toml`` adds eight corners to the specification's
 three: the four crossings of ``signoff/crossings_passives.toml``, ff at 85 C
-and 1.32 V, and tt at 85 C. The benches of commit 7fc2abe ran there once, outside CI, after
-extraction::
+and 1.32 V, tt at 85 C, and sf and fs at 85 C and 1.32 V with bcs passives.
+The benches of commit 59cfaf3 ran there once, outside CI, after
+extraction, and the startup bench at slow_cold those of commit 4ca67f3,
+which run the same two decks side by side::
 
   signoff sim signoff/pga_crossings.toml tran -j 4 \
       --corner slow_cold,fast_hot_1v08,slow_passives_best,fast_passives_worst
   signoff sim signoff/pga_crossings.toml startup noise -j 3 \
       --corner slow_cold,fast_hot_1v08,tt_hot
-  signoff sim signoff/pga_crossings.toml loop cmstep -j 3 \
-      --corner slow_cold,fast_hot_1v08,fast_hot_1v32
-  signoff sim signoff/pga_crossings.toml op --samples 0 -j 2 \
+  signoff sim signoff/pga_crossings.toml loop cmstep -j 4 \
+      --corner slow_cold,fast_hot_1v08,fast_hot_1v32,slow_passives_best
+  signoff sim signoff/pga_crossings.toml loop -j 4 \
+      --corner fast_passives_worst,tt_hot,sf_hot,fs_hot
+  signoff sim signoff/pga_crossings.toml op --samples 0 -j 3 \
       --corner slow_cold,fast_hot_1v08,slow_passives_best,fast_passives_worst,tt_hot
 
 .. list-table::
@@ -371,27 +401,27 @@ extraction::
      - startup (ms)
      - noise (uVrms)
    * - slow_cold: ss, 1.08 V, -40 C, wcs
-     - 11.82
-     - 122.9
-     - 6135
+     - 11.81
+     - 122.5
+     - 6127
      - 0.43
-     - 21.33
+     - 21.56
    * - fast_hot_1v08: ff, 1.08 V, 85 C, bcs
-     - 11.70
-     - 315.7
-     - 8860
+     - 11.68
+     - 315.8
+     - 8826
      - 0.16
-     - 28.68
+     - 28.88
    * - slow_passives_best: ss, 1.08 V, 85 C, bcs
-     - 11.70
-     - 310.3
-     - 8756
+     - 11.69
+     - 309.4
+     - 8720
      -
      -
    * - fast_passives_worst: ff, 1.32 V, -40 C, wcs
-     - 11.82
-     - 130.0
-     - 6286
+     - 11.81
+     - 129.7
+     - 6321
      -
      -
    * - tt_hot: tt, 1.2 V, 85 C
@@ -399,53 +429,75 @@ extraction::
      -
      -
      - 0.225
-     - 28.64
+     - 28.87
 
 .. list-table::
    :header-rows: 1
 
    * - crossing
+     - phase_margin (deg)
      - phase_margin_codes (deg)
      - cm_overshoot (%)
      - supply_current at 1.2 V (nA)
    * - slow_cold
-     - 83.19
-     - 0.94
-     - 368.8
+     - 78.33
+     - 78.33
+     - 1.14
+     - 368.5
    * - fast_hot_1v08
-     - 51.12
-     - 13.48
-     - 411.9
+     - 66.59
+     - 66.25
+     - 5.74
+     - 412.0
    * - fast_hot_1v32: ff, 1.32 V, 85 C, bcs
-     - 50.37
-     - 13.51
+     - 66.15
+     - 65.60
+     - 5.73
      -
    * - slow_passives_best
-     -
-     -
-     - 384.1
+     - 65.12
+     - 65.12
+     - 6.43
+     - 384.0
    * - fast_passives_worst
+     - 73.79
+     - 73.79
      -
-     -
-     - 382.8
+     - 382.9
    * - tt_hot
+     - 71.13
+     - 70.69
+     -
+     - 391.4
+   * - sf_hot: sf, 1.32 V, 85 C, bcs
+     - 65.04
+     - 64.55
      -
      -
-     - 391.3
+   * - fs_hot: fs, 1.32 V, 85 C, bcs
+     - 65.47
+     - 64.96
+     -
+     -
 
-Every figure meets its row. The phase margin comes closest: at ff and 85 C
-the unity-gain frequency at -12 dB falls to 83 kHz and the margin to
-50.37 deg at 1.32 V against the row's 50 deg, with -12 dB and -6 dB the
-lowest codes, both with the strings closed; the corners' lowest is 71.2 deg.
-The lower corner is highest, 315.7 Hz against
-400 Hz, with bcs passives at 85 C, where rhigh is lowest, and the noise is
-highest there too, 28.68 against 30 uVrms, where the strings' R_eff falls to
-132.8 MOhm and their share rises to 10.8 uVrms. In the clocked start-up at
-12 dB at ff, 85 C and 1.08 V, where the open select gates leak most, every
-term of the start-up limit, the virtual grounds' common mode included, stays
-within 6.2 mV of its target over the last millisecond of both runs, and
-within 8.6 mV at tt and 85 C (design review S6 and V3). Both code steps stay
-inside the 20 mV limits throughout.
+Every figure meets its row. The phase margin has the least room with bcs
+passives at 85 C, where the nulling resistor is lowest and 1/g_m2 highest:
+64.55 deg at -6 dB and 65.04 deg at -12 dB with the strings closed, at
+sf, 1.32 V and 85 C. The schematic reads
+76.5 deg at slow_passives_best (``signoff sim signoff/pga_crossings.toml loop
+--schematic``), so extraction costs the loop about 11 deg there, and gains
+it about 8 deg at -40 C with wcs passives, where the schematic's least
+margin over the codes is 69.6 deg at slow_cold and 65.8 deg at
+fast_passives_worst. The lower corner is highest, 315.8 Hz against 400 Hz,
+with bcs passives at 85 C, where rhigh is lowest, and the noise is highest
+there too, 28.88 against 30 uVrms, where the strings' R_eff falls to
+131.9 MOhm. In the clocked start-up at 12 dB at ff, 85 C and 1.08 V, where
+the open select gates leak most, every term of the start-up limit, the
+virtual grounds' common mode included, stays within 2.6 mV of its target
+over the last millisecond of both runs, and within 3.0 mV at tt and 85 C
+(design review S6 and V3). At ss and -40 C the virtual grounds' common mode
+sits about 14.5 mV below vcm in clocked use, the largest term there. Both code steps
+stay inside the 20 mV limits throughout.
 
 Stretch rows
 ~~~~~~~~~~~~
@@ -467,7 +519,8 @@ input over the differential output from a 1 V AC supply at 1 kHz. Virtual
 grounds more than 20 mV from vcm print 0 dB. Without mismatch the two sides
 cancel, so the row is held over 40 mismatch samples at tt.
 
-After extraction (``signoff sim signoff/pga.toml thd psrr -j 3``):
+After extraction, from CI's ``signoff run signoff/pga.toml`` of commit
+4ca67f3:
 
 .. list-table::
    :header-rows: 1
@@ -479,22 +532,23 @@ After extraction (``signoff sim signoff/pga.toml thd psrr -j 3``):
      - fast
    * - thd (dB)
      - at most -40
-     - -92.3
-     - -78.7
-     - -96.5
+     - -91.6
+     - -79.1
+     - -97.8
    * - output swing of the thd bench (mVpp)
      -
-     - 400.9
-     - 401.1
-     - 397.7
+     - 400.4
+     - 400.7
+     - 397.2
    * - psrr (dB), 40 samples at tt
      - at least 40
-     - 68.1 to 83.3
+     - 67.2 to 86.3
      -
      -
 
-The second harmonic leads at every corner (-81.2 dBc at slow). The area row
-stays missed at 187,469 um2, for the reasons under Layout.
+The second harmonic leads at tt and slow (-81.6 dBc at slow), and the fourth
+at fast. The area row stays missed at 191,955 um2, for the reasons under
+Layout.
 
 Hand-over views
 ---------------
@@ -535,9 +589,9 @@ The model takes the capacitor ratios, R_I and R_eff from the design files,
 and the upper corners, the supply current and the noise from the extracted
 runs, because the OTA's loop gain holds the upper corners below
 1 / (2 pi R_I C_I). At tt and 12 dB ``benches/pga/model.sp`` reads
-11.7906 dB, 194.56 Hz and 7665.3 Hz through ``benches/pga/tones.py``, against
-11.785 dB, 196.43 Hz and 7350.5 Hz of the extracted PGA in CI's run of
-commit 282b760; the test holds them within 0.2 dB and 10 %. The upper corner
+11.7911 dB, 194.58 Hz and 7679.4 Hz through ``benches/pga/tones.py``, against
+11.7749 dB, 196.31 Hz and 7362.2 Hz of the extracted PGA in CI's run of
+commit 4ca67f3; the test holds them within 0.2 dB and 10 %. The upper corner
 reads 4.3 % high because tones.py measures 3 dB below the peak and the model
 takes the measured corner as its filter's own.
 
@@ -558,8 +612,8 @@ rules (nominal variant). It leaves out coupling between nets, the shielding
 of one metal by another and the devices. With ``--compare`` it reads a
 signoff report's pga.wiring_fF beside its total.
 
-For the layout of this release it gives 5,989.8 fF over 333 nets, against
-9,828.1 fF of signoff's pex in CI's run of commit 5a4ea9d, a ratio of 0.61.
+For the layout of commit 4ca67f3 it gives 5,967.3 fF over 423 nets, against
+10,486.6 fF of signoff's pex in CI's run of that commit, a ratio of 0.57.
 By the same rules the capacitor array's Metal5 over its Metal4 shield, about
 72,800 um2, is about 4,900 fF of overlap at 67.2 aF/um2, which the estimate
 counts as Metal5 to substrate at 7.1 aF/um2; that calculation from the rules,
@@ -593,17 +647,19 @@ Four planted faults run in signoff's faults check:
      - lvs of pga_ota, one net of the schematic split in two in the layout
    * - halved_cf
      - ``tests/faults/halved_cf.patch`` draws and netlists every C_F unit at
-       half its area (18.22 um square); the faulted caparray and pga passed
-       drc, lvs and pex in a scratch run, and tran_ac.py on its schematic
-       reads 17.59 dB at 12 dB
-     - spec:gain_12db after extraction
+       half its area (18.22 um square); tran_ac.py on its schematic
+       reads 17.58 dB at 12 dB
+     - spec:gain_12db after extraction: 17.48 to 17.52 dB in CI's run of
+       commit 4ca67f3
    * - no_powerup_hold
      - ``tests/faults/no_powerup_hold.patch`` takes the 0.5 ms hold of phi
        after power-up out of the startup bench, so that the strings start
        clocked and the virtual grounds rise through R_eff (C_I + C_F); on
-       the schematic the power-up run then reads 12.2, 13.5 and 9.5 ms at
-       tt, slow and fast against 0.25, 0.30 and 0.20 ms with the hold
-     - spec:startup after extraction
+       the schematic of commit 5a4ea9d the power-up run read 12.2, 13.5 and
+       9.5 ms at tt, slow and fast against 0.25, 0.30 and 0.20 ms with the
+       hold
+     - spec:startup after extraction: in CI's run of commit 4ca67f3 three
+       of six runs never settle (15 ms)
 
 Limits of this layout
 ---------------------

@@ -144,9 +144,9 @@ The solver chooses whole numbers for every group of the OTA within the
    * - CMFB pair L and fingers
      - 4 to 16 um, 1 to 4 fingers of 0.3 um
    * - Miller capacitor side
-     - 15 to 60 um in 0.5 um steps
+     - 33 to 60 um in 0.5 um steps
    * - nulling segments
-     - 2 to 16 rhigh segments of 0.5/42 um
+     - 2 to 120 rppd segments of 0.5/60 um
 
 The currents follow the device tables, not the mirror ratios alone. The
 reference diode sits at a VDS of about 0.19 V, and every mirror carries what
@@ -160,8 +160,11 @@ common mode sits above vcm by the difference of their gate-source voltages.
 
 The small-signal model is the two-stage Miller OTA with its nulling resistor,
 solved by nodal analysis over frequency, with the capacitances of the tables
-at the first-stage outputs and at the outputs. The MIM capacitance and the
-rhigh segment come from one ngspice run a corner. At each of the five codes
+at the first-stage outputs and at the outputs. The nulling resistor is a
+uniform RC line between the first-stage output and the Miller capacitor, with
+its capacitance to the substrate spread along it. The MIM capacitance and the
+resistance and capacitance of one nulling segment come from one ngspice run a
+corner. At each of the five codes
 the loop runs through the feedback network of the loop bench: C_F with the
 switched resistor's mean value for a 200 Hz lower corner, the virtual ground
 with the pair's gates and C_I, and beyond C_I the parked units and R_I. The
@@ -313,12 +316,12 @@ the code of each worst figure.
 
 In ``make characterise`` of this release every figure and branch current lies
 inside its tolerance: 174 comparisons. The worst of each is the supply current
-x 0.997 at ff, 1.08 V and 85 C, the UGF x 1.037 at ss, 1.08 V and -40 C, the
-phase margin at -12 dB -0.73 deg and the least over the codes -0.83 deg
+x 0.997 at ff, 1.08 V and 85 C, the UGF x 1.051 at ss, 1.08 V and -40 C, the
+phase margin at -12 dB +0.37 deg and the least over the codes +0.14 deg
 (code 3), both at ff, 1.08 V and 85 C, the noise x 1.008 at ff, 1.08 V and
-85 C, the output common mode +0.43 mV at ff, 1.32 V and 85 C (code 0), the
+85 C, the output common mode +0.29 mV at ff, 1.32 V and 85 C (code 0), the
 open-loop gain +12.5 dB at ff, 1.32 V and 85 C, and the branch currents
-x 0.993 (xm8 at ff, 1.32 V and 85 C). The figures compare as below (the
+x 0.994 (xm8 at ff, 1.32 V and 85 C). The figures compare as below (the
 predicted figure first; the least margin and the output common mode at their
 worst code).
 
@@ -333,73 +336,77 @@ worst code).
      - ff, 1.08 V, 85 C
      - ff, 1.32 V, 85 C
    * - supply current (nA)
-     - 383.6 / 383.4
-     - 383.6 / 383.7
-     - 383.5 / 382.9
-     - 368.5 / 368.6
-     - 405.2 / 404.1
-     - 405.5 / 404.4
+     - 383.7 / 383.4
+     - 383.7 / 383.6
+     - 383.7 / 382.9
+     - 368.3 / 368.3
+     - 405.5 / 404.2
+     - 405.8 / 404.5
    * - open-loop gain (dB)
-     - 58.2 / 71.7
-     - 53.3 / 67.4
-     - 64.1 / 76.9
-     - 59.1 / 72.7
-     - 54.5 / 68.0
-     - 58.4 / 70.8
+     - 58.3 / 71.9
+     - 53.4 / 67.5
+     - 64.1 / 77.0
+     - 59.2 / 72.8
+     - 54.6 / 68.2
+     - 58.5 / 71.0
    * - UGF at -12 dB (kHz)
-     - 153.3 / 157.0
-     - 111.5 / 114.9
-     - 228.2 / 232.8
-     - 355.2 / 368.4
-     - 103.5 / 105.0
-     - 106.0 / 107.5
+     - 185.0 / 192.1
+     - 138.2 / 144.0
+     - 275.4 / 287.0
+     - 301.8 / 317.2
+     - 129.6 / 133.3
+     - 134.1 / 138.0
    * - phase margin at -12 dB (deg)
-     - 85.4 / 85.6
-     - 86.7 / 86.4
-     - 83.3 / 84.1
-     - 78.5 / 81.1
-     - 63.3 / 62.6
-     - 62.6 / 62.1
+     - 80.9 / 82.0
+     - 85.0 / 85.5
+     - 74.8 / 76.6
+     - 72.7 / 74.7
+     - 78.0 / 78.4
+     - 77.3 / 78.0
    * - least phase margin over the codes (deg)
-     - 84.1 / 84.1
-     - 85.4 / 85.0
-     - 82.3 / 82.8
-     - 62.4 / 65.2
-     - 62.6 / 61.8
-     - 61.8 / 61.2
+     - 80.9 / 82.0
+     - 85.0 / 85.5
+     - 71.1 / 72.8
+     - 64.8 / 66.2
+     - 77.3 / 77.5
+     - 76.6 / 77.0
    * - input noise, 300 Hz to 6.8 kHz (uVrms)
-     - 13.71 / 13.78
-     - 16.38 / 16.49
-     - 10.65 / 10.69
-     - 11.24 / 11.30
-     - 15.62 / 15.75
-     - 15.49 / 15.57
+     - 13.90 / 13.99
+     - 16.63 / 16.75
+     - 10.80 / 10.85
+     - 11.45 / 11.52
+     - 15.84 / 15.98
+     - 15.68 / 15.77
    * - output common mode (mV)
-     - 3.60 / 3.80
-     - 5.03 / 5.32
-     - 2.16 / 2.34
-     - 2.89 / 3.04
-     - 4.19 / 4.57
-     - 4.31 / 4.73
+     - 2.06 / 2.20
+     - 3.04 / 3.25
+     - 1.15 / 1.24
+     - 1.88 / 2.00
+     - 2.24 / 2.48
+     - 2.28 / 2.57
 
-The model's phase margins lie within 0.9 deg optimistic and 2.9 deg
-pessimistic of the simulated ones, and its unity-gain frequency 1.4 to 3.7 %
-below. Before the loop bench read the return ratio with the probe of
-Middlebrook's two injections (design review T4), the single voltage injection
-put the simulated margins 1.7 to 5.2 deg above the model and the UGF 2 to 9 %
-above it: part of what was taken for the model's pessimism was the bench's
-error. With the first tables the model's output common mode at the hot
-crossing was 8.5 mV against 4.2 mV simulated (finding T1), and here it is
-0.4 mV below.
+The model's phase margins lie 0.1 to 2.1 deg below the simulated ones, and
+its unity-gain frequency 2.9 to 5.1 % below. The nulling string carries
+319 fF to the substrate (55 segments of 5.8 fF, which the kit's model lumps
+at the ends of each segment). Without it the model puts the least margin over
+the codes of the same sizes 3.3 to 7.4 deg higher, past the 3 deg that
+characterise allows. Before the loop bench read the
+return ratio with the probe of Middlebrook's two injections (design review
+T4), the single voltage injection put the simulated margins 1.7 to 5.2 deg
+above the model and the UGF 2 to 9 % above it: part of what was taken for the
+model's pessimism was the bench's error. With the first tables the model's
+output common mode at the hot crossing was 8.5 mV against 4.2 mV simulated
+(finding T1), and here it is 0.3 mV below.
 
 The solver's own figures beyond these, at the three corners and the three
-crossings in the order of the table: common-mode margin 76.5, 79.0, 73.2,
-89.3, 61.8 and 60.5 deg, least headroom 172, 147, 191, 212, 53 and 53 mV, and
-at the corners PGA input noise 24.2, 26.8 and 21.7 uVrms and loop gain at
-5 kHz 7.8, 5.8 and 11.4. The hot crossing at 1.32 V binds the common-mode
-margin (60.5 deg against the row's 60.1 deg) and is the worst of all points for the phase margins and
-the headroom, so it stays among the crossings beside the one at 1.08 V, which
-the specification's ranges name as the worst hot case.
+crossings in the order of the table: common-mode margin 74.7, 79.5, 68.2,
+73.2, 67.7 and 66.5 deg, least headroom 172, 144, 191, 220, 54 and 53 mV, and
+at the corners PGA input noise 24.4, 26.9 and 21.8 uVrms and loop gain at
+5 kHz 8.0, 5.9 and 11.7. The hot crossings bind the headroom, and ss at
+1.08 V and -40 C the least phase margin over the codes (64.8 deg against the
+rows' 60 deg), while the hot crossing at 1.32 V is the worst point for the
+common-mode margin, so both hot crossings stay beside the one at 1.08 V,
+which the specification's ranges name as the worst hot case.
 
 Common-mode feedback
 --------------------
@@ -427,11 +434,11 @@ sense devices of 4/1 um in weak inversion, a sign-off run during the change
 (not kept) showed the step overshooting by 21.7 % at ff and 85 C after
 extraction.
 
-The sense devices are therefore narrow and long, 0.3/16 um with 2 fingers,
-where 15 nA is moderate inversion. The device tables give a gm/ID of 22.9 /V
-for a sense device against 32.6 /V for an input device at the typical
-corner, so 2 g_m5 / g_m1 is about 0.35 and the common-mode crossover sits
-well below the differential one.
+The sense devices are therefore narrow, 0.3/4 um with 2 fingers, where 15 nA
+is moderate inversion. The device tables give a gm/ID of 29.0 /V for a sense
+device against 32.6 /V for an input device at the typical corner, so
+2 g_m5 / g_m1 is about 0.45 and the common-mode crossover sits below the
+differential one.
 
 The price is a larger common-mode offset. The loop settles where the sense
 pairs deliver exactly what the load mirror asks, so a current error in the
@@ -439,14 +446,14 @@ mirror or the tails shows at the outputs divided by g_m5. The drain of a load
 sits one second-stage gate-source voltage below vdd, and that of its diode a
 diode voltage below, so the diode carries about 33.3 nA instead of 30 nA at
 the typical corner, and the output-side sense devices about 16.6 nA against
-15.3 nA for the vcm side. The solver's model, which follows these drain
-voltages through the tables, puts the outputs 3.6, 5.0 and 2.2 mV above vcm
-at the three corners, and the schematic gives 3.8, 5.3 and 2.3 mV.
+15.6 nA for the vcm side. The solver's model, which follows these drain
+voltages through the tables, puts the outputs 2.1, 3.0 and 1.2 mV above vcm
+at the three corners, and the schematic gives 2.2, 3.3 and 1.2 mV.
 
 The second pole of the common-mode loop sits on the diode's gate, g_m7 over the
-gate capacitance of the diode and both loads, 287 to 353 kHz in the model for
+gate capacitance of the diode and both loads, 286 to 352 kHz in the model for
 the diode's 30 nA and the mirror ratio of 2. Each output carries the gate of
-one sense device, 9.6 um2, and no DC current.
+one sense device, 2.4 um2, and no DC current.
 
 Sizes
 -----
@@ -457,9 +464,19 @@ The solver keeps the currents of the hand sizing before it: a tail of
 capacitor down to the noise, phase margin, loop gain and common-mode rows. The
 first tables overstated the loads' gds at the hot crossing, and the solver
 had doubled the loads and diodes there. With the corrected tables it keeps two
-load fingers and one diode finger a side, and it lengthens the pair and the
-second stage to 2 um and the sense devices to 16 um for the common-mode
-margin at ff, 1.32 V and 85 C.
+load fingers and one diode finger a side, the pair and the second stage at
+2 um, and the sense devices at 4 um.
+
+The nulling resistors are rppd, whose spread of 10 % at the passive corners
+and +170 ppm/K keep R_z - 1/g_m2, and with it the nulling zero, near the
+crossover at every corner and crossing. rhigh moves by -25 % at bcs and by
+-2300 ppm/K, while 1/g_m2 rises with temperature, and with bcs passives at
+85 C it took the zero to about 2.3 times its typical frequency. rppd carries
+about six times rhigh's capacitance per ohm, which the model's line takes in.
+The Miller capacitor's side starts at 33 um, because the model leaves out the
+wiring of the feedback network, which costs the loop about 11 deg with bcs
+passives at 85 C after extraction (``doc/pga.rst``), and a smaller capacitor would spend the
+room that the model does not see.
 
 .. list-table::
    :header-rows: 1
@@ -475,7 +492,7 @@ margin at ff, 1.32 V and 85 C.
    * - input pair
      - nmos
      - 4/2
-     - 4 units of 3 a side
+     - 4 units of 2 a side
    * - loads, CMFB diodes
      - pmos
      - 0.5/11.3
@@ -486,21 +503,21 @@ margin at ff, 1.32 V and 85 C.
      - 1 a side
    * - CMFB pairs
      - nmos
-     - 0.3/16
+     - 0.3/4
      - 2 a device, 4 devices
    * - Miller capacitors
      - cap_cmim
-     - 33.5 x 33.5
+     - 33 x 33
      - 2
    * - nulling resistors
-     - rhigh
-     - 0.5/42
-     - 10 in series a side
+     - rppd
+     - 0.5/60
+     - 55 in series a side
 
 Layout
 ------
 
-The cell is 215.1 um wide and 66.2 um high (14241 um2). The two halves are
+The cell is 338.3 um wide and 77.9 um high (26,369 um2). The two halves are
 mirror images about the vertical axis. The input pair is a common-centroid
 array, ABBA over two rows with a dummy finger at each end of every row, inside
 a closed ptap ring tied to vss. The CMFB pairs share one ptap ring below it,
@@ -509,15 +526,16 @@ mirrors the outp pair. The sinks form seven rows of three columns with the
 tail and reference in the middle column. The loads, diodes and second stage
 share one n-well inside a closed ntap ring tied to vdd. The ptap rings of the
 sinks, the CMFB pairs and the input pair are joined in Metal1. The nulling
-strings lie beside the input stage and the Miller capacitors outside them,
-each with its top-plate landing level with the end of its string.
+strings lie beside the input stage, reaching 11.7 um below the sinks, and
+the Miller capacitors outside them, each with its top-plate landing level
+with the end of its string.
 
 The generator takes every size from sizing.json. Each column of a block gets
 one Metal3 lane for every net that leaves it, placed within the reach of the
 net's gate strap or drain rail, and the right half's lanes mirror the left's.
 A unit test draws the sizes at the ends of the solver's ranges (one and eight
-fingers in the pair and the second stage, Miller capacitors of 15 and 60 um,
-2 and 16 segments) and holds them to the own checks. DRC and LVS of those
+fingers in the pair and the second stage, Miller capacitors of 33 and 60 um,
+2 and 120 segments) and holds them to the own checks. DRC and LVS of those
 sizes ran once in scratch copies and are not part of CI.
 
 Own checks
@@ -533,7 +551,7 @@ pairs to a dummy at each end (design review T5): a transistor of the row's
 type, channel length and finger width, read from the drawn gate poly over
 activ, with its gate, drain and source on vss. It reads the nets that the
 generator wires each unit to, not an extraction of the drawn wires. In
-``make check`` of this release every one of the 46 devices has a mirror
+``make check`` of this release every one of the 136 devices has a mirror
 partner, the centroids of every group coincide, and the eight ends of the four
 rows hold matching dummies.
 
@@ -585,7 +603,7 @@ Figures
 -------
 
 The OTA's own rows, after extraction at the three corners of the PGA's
-specification, from ``signoff run signoff/pga.toml`` of this release. Where a
+specification, from CI's ``signoff run signoff/pga.toml`` of commit 4ca67f3. Where a
 bench prints a figure for every gain code, the worst code is given. The
 common-mode rows are binding rows of the project and run at -40, 27 and 85 C at
 every corner, of which the worst temperature is given. The other rows are
@@ -623,43 +641,43 @@ outside -180 to 180 deg prints -180.
      - 382.9
    * - ota_dc_gain (dB)
      - at least 60
-     - 71.7
-     - 67.4
-     - 77.0
+     - 71.9
+     - 67.5
+     - 77.1
    * - ota_ugf (kHz), -12 dB network
      - at least 50
-     - 153.3
-     - 112.6
-     - 226.5
+     - 186.7
+     - 140.5
+     - 276.7
    * - ota_phase_margin (deg), -12 dB network
      - at least 60
-     - 83.1
-     - 84.2
-     - 81.1
+     - 79.4
+     - 83.2
+     - 73.7
    * - ota_phase_margin_codes (deg), every code
      - at least 60
-     - 82.0
+     - 79.4
      - 83.2
-     - 80.2
+     - 70.5
    * - ota_output_cm (mV), every code, -40 to 85 C
      - within 20
-     - 4.9
-     - 5.3
-     - 4.7
+     - 2.8
+     - 3.3
+     - 2.5
    * - ota_output_cm_mismatch (mV), 40 samples
      - within 20
-     - -0.9 to 8.3
+     - -3.5 to 8.8
      -
      -
    * - ota_cm_overshoot (%), every code, -40 to 85 C
      - at most 20
-     - 3.5
      - 2.1
-     - 10.7
+     - 1.6
+     - 2.6
    * - ota_gain_step (ms), with the hold
      - at most 5
+     - 0.22
      - 0.21
-     - 0.20
      - 0.22
 
 Crossings
@@ -668,11 +686,8 @@ Crossings
 ``signoff sim signoff/pga.toml ota ota_loop ota_cmstep ota_gain_step --at
 temp=-40,27,85`` on the extracted netlist gives the figures below at each
 corner and temperature, the worst code each. The last line is the same
-command with ``--corner fast --at temp=85 --at vdd=1.08``. The UGF and both
-phase margins come from ``signoff sim signoff/pga.toml ota_loop`` with the
-same options, run again after the loop bench took the probe; the other
-columns are from the run before, on the same netlist, whose benches did not
-change.
+command with ``--corner fast --at temp=85 --at vdd=1.08``, both run on the
+netlist of commit 854b4a4, whose OTA and OTA benches commit 59cfaf3 keeps.
 
 .. list-table::
    :header-rows: 1
@@ -688,108 +703,107 @@ change.
      - gain step (ms)
    * - tt, -40 C
      - 376.0
-     - 74.9
-     - 294.3
-     - 81.2
-     - 72.5
-     - 2.7
+     - 75.0
+     - 292.6
+     - 72.9
+     - 66.8
+     - 1.6
      - 0.8
      - 0.21
    * - tt, 27 C
      - 383.4
-     - 71.7
-     - 153.3
-     - 83.1
-     - 82.0
-     - 3.8
-     - 1.9
-     - 0.21
+     - 71.9
+     - 186.7
+     - 79.4
+     - 79.4
+     - 2.2
+     - 1.4
+     - 0.22
    * - tt, 85 C
      - 390.5
-     - 69.4
-     - 104.5
-     - 73.9
-     - 72.5
-     - 4.9
-     - 3.5
+     - 69.6
+     - 135.4
+     - 80.3
+     - 80.3
+     - 2.8
+     - 2.1
      - 0.21
    * - ss 1.08 V, -40 C
-     - 368.6
-     - 72.7
-     - 351.1
-     - 75.7
-     - 61.0
-     - 3.0
-     - 0.3
-     - 0.21
+     - 368.3
+     - 72.8
+     - 303.8
+     - 71.5
+     - 64.1
+     - 2.0
+     - 0.5
+     - 0.22
    * - ss 1.08 V, 27 C
-     - 376.8
-     - 69.6
-     - 183.5
-     - 87.1
-     - 87.1
-     - 4.2
-     - 1.1
+     - 376.6
+     - 69.7
+     - 196.1
+     - 80.2
+     - 80.2
+     - 2.7
+     - 1.0
      - 0.21
    * - ss 1.08 V, 85 C
      - 383.7
-     - 67.4
-     - 112.6
-     - 84.2
+     - 67.5
+     - 140.5
      - 83.2
-     - 5.3
-     - 2.1
-     - 0.20
+     - 83.2
+     - 3.3
+     - 1.6
+     - 0.21
    * - ff 1.32 V, -40 C
      - 382.9
-     - 77.0
-     - 226.5
-     - 81.1
-     - 80.2
-     - 2.3
-     - 1.5
+     - 77.1
+     - 276.7
+     - 73.7
+     - 70.5
+     - 1.2
+     - 2.5
      - 0.22
    * - ff 1.32 V, 27 C
-     - 389.4
-     - 73.8
-     - 134.0
-     - 70.9
-     - 69.2
-     - 3.4
-     - 5.6
+     - 389.5
+     - 73.9
+     - 176.5
+     - 77.1
+     - 77.1
+     - 1.8
+     - 1.8
      - 0.21
    * - ff 1.32 V, 85 C
-     - 404.4
-     - 70.9
-     - 105.5
-     - 60.5
-     - 59.7
-     - 4.7
-     - 10.7
+     - 404.5
+     - 71.0
+     - 134.8
+     - 76.0
+     - 75.3
+     - 2.5
+     - 2.6
      - 0.21
    * - ff 1.08 V, 85 C
-     - 404.1
-     - 68.0
-     - 103.1
-     - 61.0
-     - 60.4
-     - 4.6
-     - 10.7
+     - 404.2
+     - 68.2
+     - 130.4
+     - 76.5
+     - 75.8
+     - 2.5
+     - 2.5
      - 0.21
 
-Over 40 mismatch samples at tt the output common mode lies between -1.7 and
-7.3 mV at -40 C, -0.9 and 8.3 mV at 27 C and -0.3 and 9.4 mV at 85 C, with a
-standard deviation near 2.4 mV, and between -0.1 and 9.0 mV at ff, 1.08 V and
-85 C. Hot and fast silicon is the weak crossing. It draws 404.4 nA at 1.32 V
-and 404.1 nA at 1.08 V, past the 400 nA of the stretch row, which the solver
-holds at the corners only, and overshoots by 10.7 % in common mode. The
-solver holds the loops at the three crossings against the specification's
-50 deg and its margin of 10 deg. After extraction the lowest phase margin over
-the codes is 59.7 deg at ff, 1.32 V and 85 C, against 61.8 deg in the model
-and 61.2 deg on the schematic: 9.7 deg above the specification's row and
-0.3 deg below the 60 deg of the OTA's stretch row. Over 40 mismatch samples at
-ss, 1.08 V and -40 C the lowest margin over the codes reads 55.9 deg, where
-the nominal reads 61.0 deg; the probe's formula is exact for a symmetric
-loop, and a mismatched one couples the common mode into its differential
-reading, so that figure is an estimate. The supply current and the phase
-margin stay on the crossings study of ``signoff/pending``.
+Over 40 mismatch samples at tt the output common mode lies between -3.9 and
+8.3 mV at -40 C, -3.5 and 8.8 mV at 27 C and -3.0 and 9.6 mV at 85 C, with a
+standard deviation near 3.0 mV, and between -3.0 and 9.5 mV at ff, 1.08 V and
+85 C. Hot and fast silicon is the weak crossing for the current. It draws
+404.5 nA at 1.32 V and 404.2 nA at 1.08 V, past the 400 nA of the stretch
+row, which the solver holds at the corners only. The solver holds the loops
+at the three crossings against the specification's 50 deg and its margin of
+10 deg. After extraction the lowest phase margin over the codes is 64.1 deg
+at ss, 1.08 V and -40 C, against 64.8 deg in the model and 66.2 deg on the
+schematic, and 75.3 deg at ff, 1.32 V and 85 C. Over 40 mismatch samples at
+tt and -40 C the lowest margin over the codes reads 61.3 deg, where the
+nominal reads 66.8 deg; the probe's formula is exact for a symmetric loop,
+and a mismatched one couples the common mode into its differential reading,
+so that figure is an estimate. The supply current stays on the crossings
+study of ``signoff/pending``.

@@ -18,10 +18,10 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "pga"
 
 # the extracted pga at tt and 12 dB, as signoff's tran bench read it in CI's
-# run of commit 282b760. The issue's acceptance test holds the model bench to
-# these within 0.2 dB and 10 %.
-EXTRACTED = {"gain_db": 11.785, "f_low_hz": 196.43, "f_high_hz": 7350.5}
-F_HIGH_HZ = [7350.5, 8110.6, 8576.4, 8855.1, 8915.4]
+# run of commit 4ca67f3. The model bench must read
+# them within 0.2 dB and 10 %.
+EXTRACTED = {"gain_db": 11.7749, "f_low_hz": 196.31, "f_high_hz": 7362.2}
+F_HIGH_HZ = [7362.2, 8122.6, 8579.5, 8882.5, 8939.7]
 
 # the model's pins with every port driven as the benches drive the pga
 PINS = """
@@ -96,7 +96,7 @@ def test_render_holds_the_design_files(rendered):
     assert found["r_in"] == pytest.approx(tt["r_i_mohm"] * 1e6, rel=1e-5)
     assert found["c_in"] == pytest.approx(capacitors["ci_bank_pf"] * 1e-12, rel=1e-5)
     low, high = design["pga_ota"]["sizing"]["noise_band_hz"]
-    assert found["vnoise"] * math.sqrt(high - low) == pytest.approx(25.01e-6, rel=1e-5)
+    assert found["vnoise"] * math.sqrt(high - low) == pytest.approx(25.03e-6, rel=1e-5)
 
 
 def test_compile_makes_an_osdi_library(osdi):
@@ -215,4 +215,4 @@ def test_input_noise_over_the_band(rendered, osdi, tmp_path):
     figures, unparsed = parse(log)
     assert not unparsed, log
     assert figures["total"] == pytest.approx(found["vnoise"] * math.sqrt(6800 - 300), rel=0.01)
-    assert figures["total"] == pytest.approx(25.01e-6, rel=0.01)
+    assert figures["total"] == pytest.approx(25.03e-6, rel=0.01)

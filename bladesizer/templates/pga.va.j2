@@ -16,30 +16,30 @@ module pga(vdd, vss, inp, inn, outp, outn, fbp, fbn, vcm, ibias, phi, gain0, gai
     parameter real f_low = {{ f_low_hz | number }} from (0:inf);
 
     // upper corners measured after extraction at tt by signoff's tran and
-    // gains benches in CI's run of commit 282b760. The ota's loop gain holds
+    // gains benches in CI's run of commit 4ca67f3. The ota's loop gain holds
     // them below 1 / (2 pi r_in c_in) = {{ f_rc_hz | round(0) | int }} Hz.
-    parameter real f_high0 = 7350.5 from (0:inf);
-    parameter real f_high1 = 8110.6 from (0:inf);
-    parameter real f_high2 = 8576.4 from (0:inf);
-    parameter real f_high3 = 8855.1 from (0:inf);
-    parameter real f_high4 = 8915.4 from (0:inf);
+    parameter real f_high0 = 7362.2 from (0:inf);
+    parameter real f_high1 = 8122.6 from (0:inf);
+    parameter real f_high2 = 8579.5 from (0:inf);
+    parameter real f_high3 = 8882.5 from (0:inf);
+    parameter real f_high4 = 8939.7 from (0:inf);
 
     // r_i and the whole c_i bank, on every code
     parameter real r_in = {{ r_in | number }} from (0:inf);
     parameter real c_in = {{ c_in | number }} from [0:inf);
 
     // supply current with the reference, measured after extraction at tt by
-    // signoff sim signoff/pga.toml op (doc/pga.rst at commit 22d548c)
+    // signoff's op bench in CI's run of commit 4ca67f3
     parameter real idd = 383.5e-9 from [0:inf);
 
     // reference current and the level of its diode
     parameter real iref = {{ iref | number }} from [0:inf);
     parameter real vref = 0.19 from (0:inf);
 
-{% set noise_uvrms = 25.01 %}
+{% set noise_uvrms = 25.03 %}
     // input-referred, {{ noise_uvrms }} uVrms from {{ band[0] | number }} to {{ band[1] | number }} Hz at 12 dB, measured
-    // after extraction at tt by signoff sim signoff/pga.toml noise
-    // (doc/pga.rst at commit 7fc2abe)
+    // after extraction at tt by signoff's noise bench in CI's run of commit
+    // 4ca67f3
     parameter real vnoise = {{ (noise_uvrms * 1e-6 / (band[1] - band[0]) ** 0.5) | number }} from [0:inf);
 
     parameter real r_out = 100 from (0:inf);

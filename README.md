@@ -31,7 +31,7 @@ The single steps are `make venv`, `make gmid`, `make size`, `make netlist`, `mak
 
 `bladesizer gmid` tabulates the kit's lv transistors at every corner of `signoff/pga.limits.toml` and every crossing of `signoff/crossings.toml`, the project's list of the points of the specification's supply and temperature ranges that its corners leave out. A table depends on the process and the temperature alone, so corners and crossings that share both share one table, `build/gmid/PROCESS_TEMPC_DEVICE.npz` (`ff_m40C_sg13_lv_pmos.npz`, say). The command runs one ngspice job for each table, in parallel over the cores, and then compares every table with direct ngspice operating points halfway between its VDS nodes. It fails when a drain current, transconductance, output conductance, noise density or gate or drain capacitance there lies more than 10 % from ngspice. `bladesizer size pga` sizes the OTA from the specification table, the crossings, the `[pga_ota.sizing]` tables of `blocks/pga/design.toml` and the device tables, and writes `blocks/pga/sizing.json`. It then sizes the feedback network from the `[pga_network]` tables: R_I for the upper corner, the switched strings for the lower corner with the charge that each string dumps at a closure fitted from the swres bench, and the select gates from their resistance and leakage. It writes `blocks/pga/network.json`. Both files are generated and committed, and the netlists and layouts take their sizes from them. An infeasible specification ends the command with the rows that cannot be met, and nothing is written then. `make bench-sizing` compares the solver's count of model evaluations with a plain grid sweep over the same variables (`make bench-sizing BENCH_ARGS="--bound N"` sets the grid's bound on corner evaluations).
 
-`bladesizer draw pga` draws the whole PGA from the cells of the OTA and the feedback network and wires it with the project's Manhattan router (`bladesizer/layout/router.py`), which takes about two minutes. The router works on a track grid in Metal1 to Metal4 taken from the kit's width, spacing and via rules, searches with A* weighing length, vias and turns, routes the two halves' nets as mirror images, and stops with an error that names a net it cannot route.
+`bladesizer draw pga` draws the whole PGA from the cells of the OTA and the feedback network and wires it with the project's Manhattan router (`bladesizer/layout/router.py`), which takes about three minutes. The router works on a track grid in Metal1 to Metal4 taken from the kit's width, spacing and via rules, searches with A* weighing length, vias and turns, routes the two halves' nets as mirror images, and stops with an error that names a net it cannot route.
 
 `bladesizer check` runs the project's own checks of a cell, which `signoff` does not make. The symmetry check maps the netlist onto itself under the net pairs of the two halves that `[CELL.checks]` in design.toml names, and fails on any device without a mirror partner of the same model and sizes. The centroid check takes the units of each common-centroid group from the layout generator's placement and fails when two members' centroids lie further apart than `centroid_um`. The dummy check reads the same placement and fails when a row of a slot plan that `dummy_rows` names lacks a dummy at either end, or when a dummy differs from the row's matched devices in type, channel length or finger width, as read from the drawn gate poly over activ, or has a terminal on any net but vss (NMOS) or vdd (PMOS) in the generator's plan. The guard-ring check writes the same drawing to `build/check/CELL.gds`, finds every transistor whose gate is on a net of a group that `guard_rings` names, and fails when a device of the group does not lie inside a hole of a closed tap ring of the group's kind (ptap or ntap) whose net is the named one, found by connectivity from the cell's labels. For `pga` it runs the guard-ring check on the OTA inside `build/gds/pga.gds`, which `bladesizer draw pga` writes. For `pga_caparray` the command runs the symmetry check on the array's netlist and a centroid check that reads the array's GDS, finds the net of every unit's top plate by connectivity and fails when the centroids of a group of elements lie further apart than `centroid_um`. The command exits non-zero on a miss and on any input it cannot read.
 
@@ -64,7 +64,15 @@ The files `signoff/*.limits.toml` are exact copies of the locked specification t
 rsync -rl --exclude pending ../shared/lock/ .
 ```
 
-CI runs `.ci/run`, which installs what is missing, runs the unit tests, builds the device tables, sizes the OTA and regenerates every netlist and layout. It fails when the committed sizing or a committed netlist under `blocks/` differs from the regenerated one, or when a cell fails `bladesizer check` or `bladesizer characterise`, and then runs the sign-off.
+CI runs `.ci/run`, which installs what is missing, runs the unit tests beside the build, builds the device tables, sizes the OTA and regenerates every netlist and layout. It fails when the committed sizing or a committed netlist under `blocks/` differs from the regenerated one, or when a cell fails `bladesizer check` or `bladesizer characterise`, and then runs the sign-off.
+
+CI's measured time, a block each (`/usr/bin/time -v .ci/run` on a fresh clone of commit 4ca67f3, on a machine with 8 cores):
+
+| block | wall (min) | CPU (min) | of which signoff spec and faults (wall, min) |
+| --- | --- | --- | --- |
+| pga | 73.7 | 399.7 | 38.2 and 23.0 |
+
+The set-up, unit tests, device tables, sizing, drawing and characterisation took about 13 minutes of the wall time. The PGA's clocked transients at three corners (gains, tran, startup, thd and cmstep, and the halved_cf and no_powerup_hold faults) take most of the rest, at about 0.6 CPU-minutes a simulated millisecond. CI therefore does not end within 60 minutes on this machine, and on a machine with 2 cores it would take at least 200 minutes. That requirement is not met yet.
 
 ## Repository layout
 
