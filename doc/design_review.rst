@@ -514,3 +514,9 @@ Review of the signed-off PGA
        the crossings. The solver still leaves out the layout's wiring.
      - The loop bench at every crossing, least 64.55 deg at sf
        (doc/pga.rst).
+   * - D1
+     - The datasheet named no output load, though every figure holds with
+       1 pF and a 20 nA sink on each output.
+     - moderate
+     - One sentence above the datasheet's table, from design.toml.
+     - tests/test_views_datasheet.py

@@ -1,5 +1,6 @@
 import json
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -94,6 +95,49 @@ def test_a_missing_or_garbled_input_fails_and_writes_nothing(tmp_path, garble, m
     with pytest.raises(KitError, match=message):
         datasheet.write("pga", ROOT, folder, "a test run", doc)
     assert not doc.exists() or [path.name for path in doc.iterdir()] == []
+
+
+def test_the_load_of_the_benches_stands_above_the_table(tmp_path):
+    folder = report(tmp_path / "run", "noise,tt,25.0,uVrms,layout\n")
+    text = datasheet.write("pga", ROOT, folder, "a test run", tmp_path / "doc")[0].read_text()
+    sentence = "Every figure below holds with each output loaded by 1 pF and a 20 nA sink, the squarer's\ninput device at its quiescent point."
+    assert sentence in text
+    assert text.index(sentence) < text.index("   * - row") and text.index("   * - gain2") < text.index(sentence)
+
+
+def test_the_benches_load_each_output_as_the_datasheet_says():
+    """Every deck that instantiates the pga takes its loads from supply.inc or noise.inc or
+    loads the outputs itself, and every load is the design table's."""
+    load_pf, load_na = datasheet.load(ROOT)
+    benches = ROOT / "benches" / "pga"
+    shared = ("supply.inc", "noise.inc", "tones.inc")
+    for path in sorted(benches.glob("*.sp")) + [benches / name for name in shared]:
+        text = path.read_text()
+        lines = text.splitlines()
+        if not any(line.startswith("x0 ") and line.split()[-1] == "pga" for line in lines) and path.name not in shared:
+            continue
+        loads = [line.split() for line in lines if line.startswith(("cloadp ", "cloadn ", "iloadp ", "iloadn "))]
+        if not loads:
+            assert any(f"benches/pga/{name}" in text for name in shared), path.name
+            continue
+        assert len(loads) == 4, path.name
+        for words in loads:
+            if words[0].startswith("c"):
+                assert words[3] == f"{load_pf:g}p", (path.name, words)
+            else:
+                assert re.search(rf"(?<![\d.]){load_na:g}n", " ".join(words[3:])), (path.name, words)
+
+
+@pytest.mark.parametrize("value", [0, -1, "20n", None])
+def test_a_missing_or_garbled_load_fails(tmp_path, value):
+    design = (ROOT / "blocks" / "pga" / "design.toml").read_text()
+    line = "load_na = 20\n"
+    assert line in design
+    (tmp_path / "blocks" / "pga").mkdir(parents=True)
+    replaced = "" if value is None else f"load_na = {value!r}\n".replace("'", '"')
+    (tmp_path / "blocks" / "pga" / "design.toml").write_text(design.replace(line, replaced))
+    with pytest.raises(KitError, match="load_na must be a positive number"):
+        datasheet.load(tmp_path)
 
 
 def test_an_unnamed_run_fails(tmp_path):

@@ -113,6 +113,20 @@ def table(rows: list, values: dict) -> list[str]:
     return lines
 
 
+def load(root: Path) -> tuple[float, float]:
+    """Capacitance in pF and sink current in nA on each output in every bench,
+    from the OTA's design table."""
+    from ..netlist import design_table
+    sizing = design_table("pga_ota", root).get("sizing", {})
+    found = []
+    for key in ("load_pf", "load_na"):
+        value = sizing.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise KitError(f"blocks/pga/design.toml: [pga_ota.sizing] {key} must be a positive number, got {value!r}")
+        found.append(float(value))
+    return found[0], found[1]
+
+
 def _plots(report: Path, doc: Path) -> list[Path]:
     import matplotlib
     import matplotlib.ticker
@@ -177,6 +191,7 @@ def write(block: str, root: Path, report: Path, run: str, out: Path | None = Non
     except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
         raise KitError(f"signoff/pga.limits.toml: cannot be read ({error})") from None
     ports = symbol.ports((root / "blocks" / "pga" / "pga.spice").read_text(), "pga")
+    load_pf, load_na = load(root)
 
     doc = Path(out) if out is not None else root / "doc"
     doc.mkdir(parents=True, exist_ok=True)
@@ -190,7 +205,8 @@ def write(block: str, root: Path, report: Path, run: str, out: Path | None = Non
                  ".. list-table::", "   :header-rows: 1", "", "   * - port", "     - direction", "     - function"]
         for port in ports:
             lines += [f"   * - {port}", f"     - {symbol.DIRECTIONS['pga'][port]}", f"     - {FUNCTIONS[port]}"]
-        lines += ["", *table(rows, values), "",
+        lines += ["", f"Every figure below holds with each output loaded by {load_pf:g} pF and a {load_na:g} nA sink, the squarer's",
+                  "input device at its quiescent point.", "", *table(rows, values), "",
                   f"The gain at each code at tt, from the tran and gains benches of {run}:", "",
                   ".. image:: pga_gain.png", "",
                   f"The input-referred noise density at 12 dB from .noise with the strings open, from the noise bench of {run};",
